@@ -1,0 +1,43 @@
+cocdoubler controller current bench
+
+* The controller (bias, start-up detector, logic rail, both channels, shifters and the
+* sequencer) runs from Vctl and the drivers from Vdrv, both at {vdd}, while the doubler
+* switches from a 1.7 V tank. The sequencer draws nothing in co-simulation.
+.include link.inc
+
+* controller
+Xbias ctl 0 vref ib_cn ib_cp ib_su ib_vl bias
+Xsu ctl 0 ib_su vref vok startup
+Xvl ctl 0 vref ib_vl vl vlogic
+Xcn ac 0 ctl 0 ib_cn vok acq gn out_n channel_n
+Xcp ac vout ctl 0 ib_cp vok acq gp out_p channel_p
+Xlvl ctl vl 0 vok vref out_n clk_l rstn_l act_l acq_l ready_l act acq ready lvl
+aseq_in [clk_l rstn_l] [seq_clk seq_rstn] seq_adc
+aseq [seq_clk seq_rstn] [seq_act seq_acq seq_ready] seq_rtl
+aseq_out [seq_act seq_acq seq_ready] [act_l acq_l ready_l] seq_dac
+.model seq_adc adc_bridge in_low = 0.9 in_high = 0.9
+.model seq_rtl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/rtl/seq.vvp"]
+.model seq_dac dac_bridge out_low = 0 out_high = 1.8 t_rise = 0.2n t_fall = 0.2n
+
+* drivers and switches
+Xdn out_n act ac vout 0 gn drv_n
+Xdp out_p act ac vout 0 gp drv_p
+
+* supplies
+Vctl ctl 0 {vdd}
+Vdrv vout 0 {vdd}
+
+* link at 1.7 V
+Vtarget target 0 pwl(0 0 10u 1.7)
+Xlink tank target link
+Cs tank ac 47n
+
+.control
+set num_threads=1
+save i(vctl)
+tran 1n 20u
+meas tran ictl avg i(vctl) from=18.525u to=20u
+let iq = -ictl*1e6
+echo "iq_ua = $&iq"
+.endc
+.end

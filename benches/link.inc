@@ -1,0 +1,46 @@
+* receive link with amplitude control
+
+* The transmitter is a series-resonant coil coupled to the receive tank. Its drive is set
+* by a controller that holds the tank's half peak-to-peak voltage at v(target).
+.subckt link tank target
+.param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
+.param ctune={1/(w0*w0*l2)} rp={30*w0*l2} kp=4 ki=2e6
+
+* transmitter
+Vph ph 0 sin(0 1 {f0})
+Btx tx 0 v=v(drive)*v(ph)
+Rs tx t1 1
+L1 t1 t2 1u
+C1 t2 0 {ctune}
+K1 L1 L2 0.2
+
+* receive tank, Q 30, tuned with the doubler's pin capacitance
+L2 tank 0 {l2}
+C2 tank 0 {ctune-cpin}
+Rp tank 0 {rp}
+
+* peak and trough of each whole cycle, held through the next one
+* Each tracker is reset just after its value is taken, at every cycle boundary.
+Vtake take 0 pulse(0 1 {1/f0-3n} 0.1n 0.1n 1n {1/f0})
+Vclear clear 0 pulse(0 1 {1/f0-1.5n} 0.1n 0.1n 1n {1/f0})
+Bpos 0 pkp i=0.05*ln(1+exp((v(tank)-v(pkp))/0.002))
+Cpos pkp 0 10p
+Spos pkp 0 clear 0 swreset
+Bneg 0 pkn i=0.05*ln(1+exp((-v(tank)-v(pkn))/0.002))
+Cneg pkn 0 10p
+Sneg pkn 0 clear 0 swreset
+Shp pkp hp take 0 swtake
+Chp hp 0 1p
+Shn pkn hn take 0 swtake
+Chn hn 0 1p
+.model swreset sw vt=0.5 vh=0.1 ron=10 roff=1e12
+.model swtake sw vt=0.5 vh=0.1 ron=10 roff=1e12
+Bamp amp 0 v=(v(hp)+v(hn))/2
+
+* PI control on the logarithm of the drive, so the loop gain does not move with the load
+Berr err 0 v=(v(target)-v(amp))/max(v(target), 0.2)*u(time-1n)
+Bint 0 lnd i=1e-9*{ki}*v(err)
+Cint lnd 0 1n
+Rint lnd 0 1e12
+Bdrive drive 0 v=exp(min(max(v(lnd)+{kp}*v(err), -6), 4))
+.ends link

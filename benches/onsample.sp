@@ -1,0 +1,86 @@
+cocdoubler turn-on sample bench
+
+* Both channels are built from their two halves with the turn-on loop opened at ctlon, so that the
+* bench can place each turn-on early or late and read the held turn-on sample. A bench
+* integrator first finds where the held sample is zero, then it is frozen and ctlon is stepped
+* around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops stay closed on their
+* own amplifiers.
+.include ../cells/sense_n.spice
+.include ../cells/sense_p.spice
+.include ../cells/loops_n.spice
+.include ../cells/loops_p.spice
+.include link.inc
+
+.param tramp=2u tacq=2.5u tfind=2.5u tlock=7u tstep=2.36u
+.param dn=70m dp=100m gint=2u
+.param ion=8u
+
+* output and sequencing
+* vout sits on the load line of rl through {vdd}, drawn from a 50 ohm source so that it settles
+* within a few cycles of each step. A source alone would clamp the tank short of {vamp}.
+Vload load 0 {vdd*(1-50/rl)}
+Rload load vout 50
+Co vout 0 10n
+.ic v(vout)={vdd}
+Vact act 0 {vdd}
+Vacq acq 0 pwl(0 0 {tacq} 0 {tacq+1n} {vdd})
+Xbias vout 0 vref ib_cn ib_cp ib_su ib_vl bias
+
+* NMOS channel as in channel_n, the turn-on amplifier's output left free
+XSn ac 0 vout 0 ib_cn act gn out_n ctlon_n ctloff_n han_n hbn_n haf_n hbf_n nbn sense_n
+XLn han_n hbn_n haf_n hbf_n vout 0 ib_cn nbn acq free_n ctloff_n loops_n
+Xdn out_n act ac vout 0 gn drv_n
+
+* PMOS channel as in channel_p, the turn-on amplifier's output left free
+XSp ac vout vout 0 ib_cp act gp out_p ctlon_p ctloff_p han_p hbn_p haf_p hbf_p nbp sense_p
+XLp han_p hbn_p haf_p hbf_p vout 0 ib_cp nbp acq free_p ctloff_p loops_p
+Xdp out_p act ac vout 0 gp drv_p
+
+* turn-on control, starting from a replica of the control device at {ion}
+* The integrator's charge in a cycle is gint/f0 times the held sample on 1 pF, about a third
+* of the way to the zero in a cycle. It stops at tlock and the steps are added on top.
+Xrepn repn repn vout vout sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Irepn repn 0 {ion}
+Xrepp repp repp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Irepp vout repp {ion}
+Vlock lock 0 pwl(0 0 {tfind} 0 {tfind+1n} 1 {tlock} 1 {tlock+1n} 0)
+Bintn 0 holdn i={gint}*max(min(v(han_n)-v(hbn_n), 100m), -100m)*v(lock)
+Cintn holdn 0 1p
+Rintn holdn repn 1e15
+Bintp 0 holdp i={gint}*max(min(v(han_p)-v(hbn_p), 100m), -100m)*v(lock)
+Cintp holdp 0 1p
+Rintp holdp repp 1e15
+
+* steps, three each side of the zero, alternating so that the link sees no steady drift
+Vstep step 0 pwl(0 0 {tlock} 0
++ {tlock+tstep} 0 {tlock+tstep+1n} 1 {tlock+2*tstep} 1 {tlock+2*tstep+1n} -1
++ {tlock+3*tstep} -1 {tlock+3*tstep+1n} 2 {tlock+4*tstep} 2 {tlock+4*tstep+1n} -2
++ {tlock+5*tstep} -2 {tlock+5*tstep+1n} 3 {tlock+6*tstep} 3 {tlock+6*tstep+1n} -3)
+Bstepn ctlon_n holdn v={dn}*v(step)
+Bstepp ctlon_p holdp v={-dp}*v(step)
+
+* tank and series capacitor, ramped slowly as in the loop bench
+Vtarget target 0 pwl(0 0 {tramp} {vamp})
+Xlink tank target link
+Cs tank ac 47n
+
+.csparam tend={tlock+7*tstep}
+
+.control
+set num_threads=1
+save v(ac) v(vout) v(gn) v(gp) v(lock) v(step) v(han_n) v(hbn_n) v(han_p) v(hbn_p) v(ctlon_n) v(ctlon_p)
+tran 0.5n $&tend
+let ac = v(ac)
+let vout = v(vout)
+let gn = v(gn)
+let gp = v(gp)
+let lock = v(lock)
+let step = v(step)
+let ctlon_n = v(ctlon_n)
+let ctlon_p = v(ctlon_p)
+let on_n = v(han_n) - v(hbn_n)
+let on_p = v(han_p) - v(hbn_p)
+set filetype=binary
+write onsample.raw ac vout gn gp lock step ctlon_n ctlon_p on_n on_p
+.endc
+.end

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design by reading and hand calculation, in three passes
+(ordinary operation; limits, errors and mode changes; budgets). A second reading of the plan
+later added three cases, R1 to R3. Each finding below was taken into the design. The last
+column names the test or run that covers it; where that test is not built yet, it is listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - 1
+     - Passive start stalls below vok at ss_cold, 1.7 V, Co empty: with MP's well switched,
+       ac reaches vout only through MP's channel, so vout settles near 1.6 V.
+     - breaks Ready at ss_cold
+     - Start-up diode in drv_p (isolated NMOS and its p-well junction, 0.67 V at 1 mA at
+       ss_cold); vok rises at 1.80 V and falls at 1.65 V.
+     - ``passive`` bench, row ``passive_vout`` (at least 1.95 V) at every corner; row
+       ``drv_diode``; ``ready`` at every corner.
+   * - 2
+     - Loop pole cannot go below 0.913 with 0.2 pF shared onto 1 pF.
+     - breaks loop_pole
+     - 0.5 pF shared onto 0.5 pF, so the hold pole is 0.5 and both loop poles sit near 0.7.
+     - ``loop`` bench, rows ``loop_pole`` and ``loop_pole_typ`` (0.8 at tt).
+   * - 3
+     - A window during a 2 kohm amplitude step measures Co discharging, not the doubler.
+     - breaks vcr, pce15, toff
+     - Ramps limited by the load's charge over Cs + 2 Co (R3); windows open only after 10
+       settled cycles with both diodes conducting, and are refused if Co's energy change
+       exceeds 1 % of the output energy.
+     - ``tests/test_measure.py``: drifting and settled known-answer windows.
+   * - 4
+     - Gate feedthrough of about 1 mA crosses zero within 0.5 ns of t_off, so an early
+       turn-off would read 0.5 ns.
+     - lets a failing design pass toff
+     - t_zero is the pin current's zero before t_off (late), else the extremum of v(ac)
+       after t_off (early).
+     - ``tests/test_measure.py``: 1, 3 and 6 ns early and late with a 1 mA feedthrough
+       pulse, each within 0.2 ns.
+   * - 5
+     - The turn-on sample taken 2.5 ns into conduction reads the tank's displacement current
+       through Ron, so the loop locks 11 ns early.
+     - breaks the turn-on loops
+     - The turn-on sample tracks ac and opens two gate delays after the command, ahead of
+       the driver's own delay, so it closes before the switch conducts. A 10 ns minimum
+       on-time follows.
+     - ``loop`` bench, rows ``on_sample_n`` and ``on_sample_p`` (the sample changes sign
+       within 1 ns of exact turn-on).
+   * - 6
+     - act, acq and ready are undefined while vl is absent; an up-shifter latch can power
+       up set and load a passive doubler.
+     - breaks start-up
+     - Each up-shifter output is held low by vok in the vdd domain, and the shifters are fed
+       from vl-powered inverters.
+     - ``lvl`` bench, row ``lvl_power_up``.
+   * - 7
+     - After turn-off the turn-on reference is selected while ac is still below it, so the
+       comparator fires twice a cycle and the clock counts double.
+     - costs lock margin
+     - A block pulse of about 50 ns after every turn-off masks the comparator; the clock is
+       the masked output.
+     - ``doubler`` bench, rows ``active_length`` (16) and ``acquire_length`` (64).
+   * - 8
+     - A whole-circuit run of about 475 cycles takes about 27 minutes.
+     - risks time-outs
+     - ``minutes = 90`` on the doubler bench; planted circuit faults aim at short benches.
+     - CPU time of the typical run in ``doc/architecture.rst``.
+   * - 9
+     - A beta multiplier moves 0.4 to 3 times over the corners, which breaks the current and
+       on-range budgets.
+     - costs PCE margin
+     - Bias with a temperature-compensated current, held within 30 % of 2 uA.
+     - Row ``bias_ib`` at every corner; stretch row ``iq_hot`` at ff_hot.
+   * - 10
+     - At 1.7 V into 200 ohm the turn-off slope is about 10 mV/ns, beyond a 60 mV off range.
+     - breaks toff at 200 ohm
+     - Off threshold range from about -0.2 to +0.2 V.
+     - Locked toff rows at 200, 500 and 2000 ohm; the trim rows at both slopes.
+   * - R1
+     - At 1.7 V into 200 ohm ac falls at about 150 mV/ns at turn-on, so 8 ns of delay needs
+       over 1 V of lead, beyond a 0.8 V source.
+     - breaks the turn-on loops at 200 ohm
+     - Measured 154 mV/ns on an ideal doubler with this link. The turn-on delay is cut to the
+       comparator at large overdrive plus the driver (about 3 ns at tt), and the turn-on
+       range runs from about -0.2 to +0.8 V.
+     - Trim rows at the steepest slope (1.7 V, 200 ohm).
+   * - R2
+     - vok can rise before vl is up, so the sequencer's flip-flops leave reset unpowered.
+     - breaks start-up
+     - rstn_l is held low in the vdd domain until a vl-good detector against vref trips.
+     - ``lvl`` bench, row ``lvl_rstn_early``.
+   * - R3
+     - A 12 mV-a-cycle ramp ignores Cs; at 2 kohm MN then carries only reverse current.
+     - breaks toff at 2 kohm
+     - The bench ramps at 80 % of the load's charge over Cs + 2 Co, taken at 1.2 V.
+     - ``doubler`` bench at 2 kohm; toff rows.

@@ -1,0 +1,105 @@
+Design failures
+===============
+
+Each entry is a failure met while designing, with its cause and the fix taken.
+
+Channels
+--------
+
+- **Turn-off range short in circuit.** The turn-off threshold reached only -37 mV in the
+  closed loop against +28 mV in a DC sweep, because the 6 uA source gave about 4.7 uA there.
+  The turn-off source now gives 8 uA into 50 kohm.
+- **Control transistor too weak.** A 1/8 um control device needed about 2 V of overdrive for
+  10 uA, so the error amplifier ran into its rail before the source reached its top. It is now
+  4/2 um (NMOS channel) and 1/4 um (PMOS channel).
+- **Preset far from the range.** With the integrator preset to vdd, the amplifier slewed about
+  1.2 V, some 30 cycles, before the source conducted at all. The preset is now a replica gate
+  voltage at 0.25 uA, the low end of the range.
+- **Samples taken on the wrong side of the switching edge.** Ending both samples on gate
+  detectors put four gate delays after the gate crossed its level, by which time the gate had
+  moved 2 V. The turn-on sample then held -Ron*i of a conducting switch and drove the turn-on
+  source to its top; the turn-off sample held the body diode's voltage. Both samples now end two
+  gate delays after the comparator's command edge, ahead of the driver.
+- **PMOS turn-on loop at half the cycle rate.** With a 2/2 um NMOS control device the loop gain
+  was above the stable limit of the two-pole loop and the held sample changed sign every cycle.
+  The control device is now 1/4 um.
+- **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
+  move its gate by up to 1 V at each change of state, through a starved diode; the branch is
+  now split in two, one per state, each with its own decoupling capacitor.
+
+Bias, start-up and logic rail
+-----------------------------
+
+- **Bipolar device in the reference.** The first bias was a current-mode bandgap on the kit's
+  vertical PNP, which the specification does not allow. It is now MOS-only: a weak-inversion
+  beta multiplier's PTAT drop added to a VGS.
+- **Start-up injector reversed at low vdd.** An injector between the PMOS and NMOS gate lines
+  reversed when the PMOS line fell below the NMOS one, and held a partial state at ss_cold. The
+  kick now pulls the PMOS line to vss.
+- **Kick released too early.** A weak stack against the NMOS line released the kick at a few
+  nanoamperes, and the core took 5 to 10 us to regenerate. The release is now a current
+  comparison at about a third of the working current.
+- **Kick held on.** A four-device pull-up stack still passed 0.4 uA at 3.3 V and held the kick.
+  The stack has twelve devices.
+- **vref overshoot.** vref overshot to about 2 V after the kick and could fall only through its
+  load resistor behind a Miller capacitor, so start took 2.7 us. The Miller capacitor has a
+  series resistor and the driver carries 2 uA.
+- **Mirror ratio moved with vdd.** Channel-length modulation moved vref by 1.6 % from 1.8 V to
+  2.7 V. The mirror is self-cascoded (0.4 %).
+- **Follower in triode at 1.4 V.** At ss_cold the follower's loads left saturation and vref
+  followed vdd. The loads are wider and the input pair narrower and longer.
+- **Bias loop phase margin.** The first loop had -11 degrees at 1.9 MHz; longer mirrors, a
+  smaller diode current and small capacitors across the upper tap resistors fixed it.
+- **Start-up detector early output.** vok reached 0.72 V at vdd 0.6 V on a slow ramp, and
+  glitched at 1.27 V (tt) and 1.40 V (ff) because ib flowed before vref settled. A capacitor
+  from the inverted output to vdd, a vref check and a 3 us filter on the rise fixed both.
+- **Detector crowbar.** At ff the output node stuck mid-rail with a 10 uA crowbar between a bleed
+  and the pull-up. The bleed is gone and the pull-down is switched by the comparator.
+
+Level shifters and sequencer
+----------------------------
+
+- **Reset lifted through gate capacitance.** rstn_l floated while vl was near 0 V and rose by
+  up to 0.3 V at ss -40 C; a 32 fF MIM capacitor holds it.
+- **Reset released with vref absent.** Under a fast ramp the detector's nodes started at 0 V and
+  briefly released reset with no vref. A MIM capacitor from vdd holds the check node.
+- **Sequencer never left reset.** The clock and the reset both rise with vl, so Icarus saw no
+  clock edge and no reset edge while reset was low, and the flip-flops stayed unknown; ``act``
+  never rose. The reset release is now delayed by about 0.6 us after vok and vl-good, so the
+  clock runs while reset is held.
+- **Clock counted twice.** An ``adc_bridge`` with a 0.6 to 1.2 V band passes every edge through
+  X, and the Verilog counts 0 to X and X to 1 as two rising edges, so ACTIVE and ACQUIRE lasted 8
+  and 32 cycles. Both thresholds are now 0.9 V.
+
+Drivers
+-------
+
+- **Switch beyond the model bins.** A 2 mm single instance gave "could not find a valid
+  modelname": the bins go by total W up to 1010 um. The switches are repeated 1000 um instances.
+- **Junction model with no series resistance.** The parasitic ``diode_pw2dn`` divides its series
+  resistance by an area the kit does not scale, which stopped the operating point. The p-well
+  junction uses ``diode_pw2nd_05v5``.
+- **Buffer charge.** The first chain drew 50 % more charge than the bare gate; smaller last
+  stages cut it by 10 % at the same delay.
+
+Benches and measurements
+------------------------
+
+- **Link drive with no operating point.** The link controller's integrator had no DC path, so
+  the operating point put it near 1e5 V and the tank at kilovolts. It has a leak and starts at
+  1 ns.
+- **Amplitude control.** A peak detector with a 20 us droop hid amplitude drops, and a linear PI
+  control with high gain oscillated at light load. The bench now takes each whole cycle's peak
+  and trough and controls the logarithm of the drive.
+- **Bench latch with no DC path.** The Ready latch and its timer had only capacitors, so the
+  operating point failed and ngspice went on from a transient one.
+- **pwl() in a B source.** ngspice accepts only literal points there; the amplitude schedule is
+  written with min and max.
+- **Icarus reset.** In the sequencer's testbench a reset set to 0 at its declaration never made a
+  falling edge, so the outputs stayed X; the testbench drives it from X to 0.
+- **Truncated ASCII record accepted.** A file cut inside its last number still parsed; an
+  unterminated last line now counts as cut short.
+- **Feedthrough case too weak.** With a 0.3 ns decay and a 2 % share the test's feedthrough
+  never crossed zero; the case uses a 0.1 ns decay and a 1 % share.
+- **Ringing on the bias bench's sense node.** Trapezoidal integration rang and start_us read
+  10 us; the bias bench uses Gear integration.

@@ -1,0 +1,52 @@
+# cocdoubler
+
+cocdoubler is a self-calibrating 6.78 MHz active voltage doubler for the wireless power
+receiver of an industrial sensor chip, in SKY130 at transistor level. The receive tank drives
+the switching node `ac` through an external series capacitor; an NMOS active diode clamps `ac`
+to ground and a PMOS active diode lifts it into `vout`. Each active diode's comparator carries
+two sampled feedback loops, one for turn-on and one for turn-off, which move its thresholds
+until the switch closes at zero voltage and opens at zero current. A start-up detector, a bias,
+a 1.8 V logic rail and a sequencer take the doubler from a cold, diode-connected start to
+locked operation and raise `ready`. The design is described in `doc/architecture.rst`.
+
+```
+ TX + link ── tank (L2 1 uH, Q 30) ── Cs 47 nF ── ac ──┬───────────────┬── MP ── vout ── Co 10 nF, RL at ready
+                                                      MN              drv_p
+                                                       │ drv_n          ▲
+                                      channel_n: comparator, two S/H loops   channel_p
+                                      bias ── startup (vok) ── lvl ── seq (clk, vok → act, acq, ready)
+                                      vlogic (1.8 V for the sequencer and the shifters)
+```
+
+## Getting started
+
+```
+make          # builds the sequencer and runs the typical whole-circuit bench, then plots it
+make check    # the project's tests, then signoff run on every configuration
+```
+
+`make` leaves the run in `build/doubler_tt` and its plot (vout, the set point, ready, and one
+cycle of `ac` and both gates) in `build/doubler_tt.png`. `make check` is what CI runs
+(`.ci/run` installs what it needs first).
+
+The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
+Verilog, Python 3 with NumPy (and Matplotlib for the plot), the SKY130 PDK under `$PDK_ROOT`,
+and **signoff**, the sign-off command that judges every row of the specification. Only a run
+whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
+failed is listed, with its reason, in `signoff/pending`.
+
+## Results
+
+RESULTS_TABLE
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit a block; `cocdoubler.spice` is the top |
+| `rtl/` | the sequencer in SystemVerilog and its build rule |
+| `benches/` | ngspice decks, one a bench, and the receive link |
+| `cocdoubler/` | measurement and bench scripts (Python) |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | the project's own tests, with their cases and planted faults |
+| `doc/` | architecture, design review, design failures |
