@@ -1,4 +1,4 @@
-bias start-up, slow start and loop steps
+bias start-up, slow start, loop steps and supply steps
 
 * supply ramp through 10 ohm, then a 0.3 V supply drop at 13 us
 .param tramp=1u
@@ -29,12 +29,23 @@ Xload2_su ib2_su ib2_su vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 a
 Xload2_vl ib2_vl ib2_vl vdd2 vdd2 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Cw_vref2 vref2 0 50f
 
+* third copy on a supply that falls from 3.4 V to 2.0 V and rises back, both at 2 V/us
+Vslew slew 0 pwl(0 0 1u 3.4 20u 3.4 20.7u 2.0 40u 2.0 40.7u 3.4 60u 3.4)
+Rslew slew vdd3 10
+Xbias3 vdd3 0 vref3 ib3_cn ib3_cp ib3_su ib3_vl bias
+Vsense3 load3_cn ib3_cn 0
+Xload3_cn load3_cn load3_cn vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload3_cp ib3_cp ib3_cp vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload3_su ib3_su ib3_su vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload3_vl ib3_vl ib3_vl vdd3 vdd3 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Cw_vref3 vref3 0 50f
+
 .control
 set num_threads=1
 * Use Gear integration, because trapezoidal steps ring on the stiff current-sense node and
 * break the 5 % band.
 option method=gear
-save vsense#branch vidd#branch vref vsense2#branch vdd2 vref2
+save vsense#branch vidd#branch vref vsense2#branch vdd2 vref2 vsense3#branch vref3
 tran 2n 112u 0 10n
 
 * settle over 10 to 12 us
@@ -52,13 +63,11 @@ let dropband = abs(vsense#branch / idrop - 1)
 meas tran tdrop when dropband=0.01 cross=last from=13u to=15.9u
 meas tran idropmax max dropband from=13u to=15.9u
 
-* vref load step, first dip and the overshoot that follows
+* vref load step, first dip and the largest value after it
 meas tran vstepfinal avg vref from=17.5u to=18u
 meas tran vbefore avg vref from=15.5u to=16u
 meas tran vdip min vref from=16u to=17.5u
-let vnear = vstepfinal - 1e-4
-meas tran trec when vref=vnear rise=1 from=16u to=17.5u
-meas tran vback max vref from=$&trec to=17.5u
+meas tran vback max vref from=16.5u to=17.5u
 
 * slow ramp, final current and the supply where the current last enters its band
 meas tran islow avg vsense2#branch from=108u to=112u
@@ -68,6 +77,22 @@ meas tran slow_start_v find v(vdd2) at=tslow
 meas tran tslow14 when v(vdd2)=1.4 rise=1
 meas tran islow14 find vsense2#branch at=tslow14
 meas tran vref_1v4_v find vref2 at=tslow14
+
+* supply steps, largest deviation from the value before the fall
+meas tran vref3_before avg vref3 from=18u to=20u
+meas tran vref3_low min vref3 from=20u to=60u
+meas tran vref3_high max vref3 from=20u to=60u
+meas tran ib3_before avg vsense3#branch from=18u to=20u
+meas tran ib3_low min vsense3#branch from=20u to=60u
+meas tran ib3_high max vsense3#branch from=20u to=60u
+let vref_devs = vector(2)
+let vref_devs[0] = vref3_before - vref3_low
+let vref_devs[1] = vref3_high - vref3_before
+let vref_slew_dev_pct = vecmax(vref_devs) / vref3_before * 100
+let ib_devs = vector(2)
+let ib_devs[0] = ib3_before - ib3_low
+let ib_devs[1] = ib3_high - ib3_before
+let ib_slew_dev_pct = vecmax(ib_devs) / ib3_before * 100
 
 let start_us = tstart * 1e6
 let ib_ua = ifinal * 1e6
@@ -91,5 +116,7 @@ echo "slow_start_v = $&slow_start_v"
 echo "ib_slow_ua = $&ib_slow_ua"
 echo "ib_1v4_ua = $&ib_1v4_ua"
 echo "vref_1v4_v = $&vref_1v4_v"
+echo "vref_slew_dev_pct = $&vref_slew_dev_pct"
+echo "ib_slew_dev_pct = $&ib_slew_dev_pct"
 .endc
 .end

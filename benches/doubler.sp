@@ -7,10 +7,10 @@ cocdoubler whole-circuit bench
 .include link.inc
 
 .param tcycle={1/6.78e6}
-.param hold1=12 hold=9
+.param hold1=12 hold15=11 hold12=14
 .param rate={0.8*(2*1.2/rl)*tcycle/67e-9/tcycle*1e-6}
 .param ramp1={0.2/rate} ramp2={0.3/rate}
-.param t15={hold1+ramp1} t15end={t15+hold} t12={t15end+ramp2} tend={t12+hold}
+.param t15={hold1+ramp1} t15end={t15+hold15} t12={t15end+ramp2} tend={t12+hold12}
 .csparam tend={tend}
 
 * device under test
@@ -44,7 +44,7 @@ Rtarget target 0 1Meg
 set num_threads=1
 save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(since)
 stop when v(since) > $&tend
-tran 0.1n 150u
+tran 0.5n 150u
 let ac = v(ac)
 let iac = i(viac)
 let vout = v(vout)

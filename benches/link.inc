@@ -21,8 +21,8 @@ Rp tank 0 {rp}
 
 * peak and trough of each whole cycle, held through the next one
 * Each tracker is reset just after its value is taken, at every cycle boundary.
-Vtake take 0 pulse(0 1 {1/f0-3n} 0.1n 0.1n 1n {1/f0})
-Vclear clear 0 pulse(0 1 {1/f0-1.5n} 0.1n 0.1n 1n {1/f0})
+Vtake take 0 pulse(0 1 {1/f0-4n} 0.5n 0.5n 1n {1/f0})
+Vclear clear 0 pulse(0 1 {1/f0-2n} 0.5n 0.5n 1n {1/f0})
 Bpos 0 pkp i=0.05*ln(1+exp((v(tank)-v(pkp))/0.002))
 Cpos pkp 0 10p
 Spos pkp 0 clear 0 swreset

@@ -1,18 +1,18 @@
 * Tank states for the loop and turn-on sample benches, written by python3 -m cocdoubler.loop_tank
-* The receive tank of the trim bench, driven by a Norton source so that an ideal-diode
-* doubler with vout held delivers vout/500 ohm, and started at the settled falling zero.
-* tank_X(v) gives quantity X of the state nearest to a held vout v; tank_vout(v) gives
-* that state's own vout, for a check.
-* vout 2.1 V: drive 19.31 mA, ideal tank amplitude 1.125 V
-* vout 2.3 V: drive 21.14 mA, ideal tank amplitude 1.229 V
-* vout 2.5 V: drive 22.97 mA, ideal tank amplitude 1.333 V
-* vout 2.7 V: drive 24.8 mA, ideal tank amplitude 1.438 V
-* vout 2.9 V: drive 26.63 mA, ideal tank amplitude 1.542 V
-* vout 3.1 V: drive 28.46 mA, ideal tank amplitude 1.646 V
-* vout 3.3 V: drive 30.29 mA, ideal tank amplitude 1.750 V
+* The receive tank of the trim bench, driven by a Norton source. For each received amplitude
+* vout is where an ideal-diode doubler with the tank at that amplitude delivers vout/500 ohm.
+* Each state starts at the tank's settled falling zero. tank_X(a) gives quantity X of the
+* state nearest to amplitude a. Use parameters, not these functions, inside B sources.
+* 1.2 V received: vout 2.2438 V, drive 20.63 mA
+* 1.3 V received: vout 2.4353 V, drive 22.38 mA
+* 1.4 V received: vout 2.6269 V, drive 24.13 mA
+* 1.5 V received: vout 2.8185 V, drive 25.89 mA
+* 1.6 V received: vout 3.0101 V, drive 27.64 mA
+* 1.7 V received: vout 3.2036 V, drive 29.41 mA
 .param tank_load=500
-.func tank_itank(v) {(v < 2.2 ? 0.019311 : (v < 2.4 ? 0.0211412 : (v < 2.6 ? 0.0229714 : (v < 2.8 ? 0.0248016 : (v < 3 ? 0.0266317 : (v < 3.2 ? 0.0284618 : 0.0302919))))))}
-.func tank_phase(v) {(v < 2.2 ? 200.499 : (v < 2.4 ? 200.523 : (v < 2.6 ? 200.544 : (v < 2.8 ? 200.562 : (v < 3 ? 200.577 : (v < 3.2 ? 200.591 : 200.603))))))}
-.func tank_iinit(v) {(v < 2.2 ? 0.0377317 : (v < 2.4 ? 0.041262 : (v < 2.6 ? 0.0447921 : (v < 2.8 ? 0.0483219 : (v < 3 ? 0.0518517 : (v < 3.2 ? 0.0553813 : 0.0589108))))))}
-.func tank_vc0(v) {(v < 2.2 ? 1.0448 : (v < 2.4 ? 1.1443 : (v < 2.6 ? 1.24381 : (v < 2.8 ? 1.34331 : (v < 3 ? 1.44281 : (v < 3.2 ? 1.54231 : 1.64181))))))}
-.func tank_vout(v) {(v < 2.2 ? 2.1 : (v < 2.4 ? 2.3 : (v < 2.6 ? 2.5 : (v < 2.8 ? 2.7 : (v < 3 ? 2.9 : (v < 3.2 ? 3.1 : 3.3))))))}
+.func tank_vamp(a) {(a < 1.25 ? 1.2 : (a < 1.35 ? 1.3 : (a < 1.45 ? 1.4 : (a < 1.55 ? 1.5 : (a < 1.65 ? 1.6 : 1.7)))))}
+.func tank_vout(a) {(a < 1.25 ? 2.24375 : (a < 1.35 ? 2.43531 : (a < 1.45 ? 2.62688 : (a < 1.55 ? 2.81847 : (a < 1.65 ? 3.01006 : 3.20362)))))}
+.func tank_itank(a) {(a < 1.25 ? 0.0206265 : (a < 1.35 ? 0.0223794 : (a < 1.45 ? 0.0241324 : (a < 1.55 ? 0.0258856 : (a < 1.65 ? 0.0276389 : 0.02941)))))}
+.func tank_phase(a) {(a < 1.25 ? 200.517 : (a < 1.35 ? 200.538 : (a < 1.45 ? 200.556 : (a < 1.55 ? 200.571 : (a < 1.65 ? 200.585 : 200.597)))))}
+.func tank_iinit(a) {(a < 1.25 ? 0.0402691 : (a < 1.35 ? 0.0436502 : (a < 1.45 ? 0.0470314 : (a < 1.55 ? 0.0504127 : (a < 1.65 ? 0.0537941 : 0.05721)))))}
+.func tank_vc0(a) {(a < 1.25 ? 1.11632 : (a < 1.35 ? 1.21162 : (a < 1.45 ? 1.30693 : (a < 1.55 ? 1.40225 : (a < 1.65 ? 1.49757 : 1.59386)))))}

@@ -1,4 +1,4 @@
-lvl power-up, shifting and reset release
+lvl power-up, shifting, reset release and supply steps
 
 * power-up: vout from 0 to 3.3 V, vl and vref at 0, vok low, latches set high
 Vsupply1 vdd1 0 pwl(0 0 100n 3.3)
@@ -39,6 +39,20 @@ Xlvl3 vdd3 vl3 0 vdd3 vref3 0 clk_l3 rstn_l3 0 0 0 act3 acq3 ready3 lvl
 Vsupply4 vdd4 0 pwl(0 0 100n {vdd})
 Vl4 vl4 0 pwl(0 0 20u 1.8)
 Xlvl4 vdd4 vl4 0 vdd4 0 0 clk_l4 rstn_l4 0 0 0 act4 acq4 ready4 lvl
+
+* supply steps on the whole support chain: bias, start-up detector, logic supply and shifters
+* on one supply that rises to 3.4 V, falls to 1.85 V and rises back at 2 V/us, then falls
+* through the start-up trip at 2 V/us
+Vsupply5 vdd5 0 pwl(0 0 5u 3.4 20u 3.4 20.775u 1.85 28u 1.85 28.775u 3.4 36u 3.4 37.1u 1.2 40u 1.2)
+Xbias5 vdd5 0 vref5 ib5_cn ib5_cp ib5_su ib5_vl bias
+Xload5_cn ib5_cn ib5_cn vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xload5_cp ib5_cp ib5_cp vdd5 vdd5 sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xsu5 vdd5 0 ib5_su vref5 vok5 startup
+Xvl5 vdd5 0 vref5 ib5_vl vl5 vlogic
+Vclk5 clk5_src 0 pulse(0 2 0 1n 1n 70n 147.5n)
+Rclk5 clk5_src clk5 1k
+Xlvl5 vdd5 vl5 0 vok5 vref5 clk5 clk_l5 rstn_l5 0 0 0 act5 acq5 ready5 lvl
+Cw_rstn5 rstn_l5 0 20f
 
 .csparam vdd_corner = {vdd}
 
@@ -109,5 +123,17 @@ echo "vlgood_v = $&vlgood_v"
 echo "vref_v = $&vref_v"
 echo "ivout_ua = $&ivout_ua"
 echo "ivl_ua = $&ivl_ua"
+
+* supply steps: reset low point while vdd5 stays above 1.8 V, and delay after vok on the fall
+save vdd5 vok5 vl5 rstn_l5
+tran 1n 40u 0 5n uic
+meas tran rstn_slew_min_v min v(rstn_l5) from=19u to=36u
+let vok_level = v(vok5) - v(vdd5) / 2
+meas tran tvok when vok_level=0 fall=1 from=36u
+let rstn_level = v(rstn_l5) - 0.9
+meas tran trstn when rstn_level=0 fall=1 from=36u
+let rstn_brownout_ns = (trstn - tvok) * 1e9
+echo "rstn_slew_min_v = $&rstn_slew_min_v"
+echo "rstn_brownout_ns = $&rstn_brownout_ns"
 .endc
 .end

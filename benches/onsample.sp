@@ -4,26 +4,38 @@ cocdoubler turn-on sample bench
 * bench can place each turn-on early or late and read the held turn-on sample. A bench
 * integrator first finds where the held sample is zero, then it is frozen and ctlon is stepped
 * around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops stay closed on their
-* own amplifiers.
+* own amplifiers. The receive tank is driven from its settled state at {vamp}, and vout is held
+* where the doubler puts it into {rl}.
 .include ../cells/sense_n.spice
 .include ../cells/sense_p.spice
 .include ../cells/loops_n.spice
 .include ../cells/loops_p.spice
-.include link.inc
+.include loop_tank.inc
 
-.param tramp=2u tacq=2.5u tfind=2.5u tlock=7u tstep=2.36u
-.param dn=70m dp=100m gint=2u
+.param tacq=0.5u tfind=0.5u tlock=2u tstep={12/6.78e6}
+.param dn=95m dp=55m gint=2u
 .param ion=8u
+.param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
+.param ctune={1/(w0*w0*l2)} rp={30*w0*l2}
+.param rhold=5
+.param vsup={tank_vout(vamp)} itank={tank_itank(vamp)} phase={tank_phase(vamp)}
+.param iinit={tank_iinit(vamp)} vc0={tank_vc0(vamp)}
+.csparam tend={tlock+7*tstep}
+.csparam vamp={vamp}
+.csparam rl={rl}
+.csparam stateload={tank_load}
+.csparam statevamp={tank_vamp(vamp)}
 
-* output and sequencing
-* vout sits on the load line of rl through {vdd}, drawn from a 50 ohm source so that it settles
-* within a few cycles of each step. A source alone would clamp the tank short of {vamp}.
-Vload load 0 {vdd*(1-50/rl)}
-Rload load vout 50
+* output held on a 5 ohm load line that passes through the state's vout at vout/rl
+Vhold hold 0 {vsup*(1-rhold/rl)}
+Rhold hold vout {rhold}
 Co vout 0 10n
-.ic v(vout)={vdd}
-Vact act 0 {vdd}
-Vacq acq 0 pwl(0 0 {tacq} 0 {tacq+1n} {vdd})
+.ic v(vout)={vsup}
+
+* act and acq at the level of vout, as from the level shifters
+Vstart start 0 pwl(0 0 {tacq} 0 {tacq+1n} 1)
+Bact act 0 v=v(vout)
+Bacq acq 0 v=v(vout)*v(start)
 Xbias vout 0 vref ib_cn ib_cp ib_su ib_vl bias
 
 * NMOS channel as in channel_n, the turn-on amplifier's output left free
@@ -51,26 +63,40 @@ Bintp 0 holdp i={gint}*max(min(v(han_p)-v(hbn_p), 100m), -100m)*v(lock)
 Cintp holdp 0 1p
 Rintp holdp repp 1e15
 
-* steps, three each side of the zero, alternating so that the link sees no steady drift
+* steps, three each side of the zero, swept from one end to the other after the zero itself
 Vstep step 0 pwl(0 0 {tlock} 0
-+ {tlock+tstep} 0 {tlock+tstep+1n} 1 {tlock+2*tstep} 1 {tlock+2*tstep+1n} -1
-+ {tlock+3*tstep} -1 {tlock+3*tstep+1n} 2 {tlock+4*tstep} 2 {tlock+4*tstep+1n} -2
-+ {tlock+5*tstep} -2 {tlock+5*tstep+1n} 3 {tlock+6*tstep} 3 {tlock+6*tstep+1n} -3)
++ {tlock+tstep} 0 {tlock+tstep+1n} -3 {tlock+2*tstep} -3 {tlock+2*tstep+1n} -2
++ {tlock+3*tstep} -2 {tlock+3*tstep+1n} -1 {tlock+4*tstep} -1 {tlock+4*tstep+1n} 1
++ {tlock+5*tstep} 1 {tlock+5*tstep+1n} 2 {tlock+6*tstep} 2 {tlock+6*tstep+1n} 3)
 Bstepn ctlon_n holdn v={dn}*v(step)
 Bstepp ctlon_p holdp v={-dp}*v(step)
 
-* tank and series capacitor, ramped slowly as in the loop bench
-Vtarget target 0 pwl(0 0 {tramp} {vamp})
-Xlink tank target link
+* receive tank, started at the settled falling zero of the state for vamp
+* Rlink is the transmitter's branch seen through the coupling at resonance, Rs/k^2 = 20/0.2^2.
+Itx 0 tank sin(0 {itank} {f0} 0 0 {phase})
+Iinit 0 tank pwl(0 {iinit} 0.1n 0)
+L2 tank 0 {l2}
+C2 tank 0 {ctune-cpin}
+Rp tank 0 {rp}
+Rlink tank 0 500
 Cs tank ac 47n
-
-.csparam tend={tlock+7*tstep}
+.ic v(ac)={vc0}
 
 .control
 set num_threads=1
-save v(ac) v(vout) v(gn) v(gp) v(lock) v(step) v(han_n) v(hbn_n) v(han_p) v(hbn_p) v(ctlon_n) v(ctlon_p)
-tran 0.5n $&tend
+
+* Refuse an amplitude or a load that the tank states were not made for
+if abs(statevamp - vamp) > 1m or abs(stateload - rl) > 1m
+  echo "error: no tank state for $&vamp V into $&rl ohm, see loop_tank.inc"
+  quit 1
+end
+
+* A step of at most 0.2 ns keeps the simulator's own timing jitter at the switch edges near
+* 0.015 ns; at 0.5 ns it reaches 0.15 ns, which is 10 to 15 mV of turn-on sample.
+save v(ac) v(tank) v(vout) v(gn) v(gp) v(lock) v(step) v(han_n) v(hbn_n) v(han_p) v(hbn_p) v(ctlon_n) v(ctlon_p)
+tran 0.2n $&tend 0 0.2n
 let ac = v(ac)
+let tank = v(tank)
 let vout = v(vout)
 let gn = v(gn)
 let gp = v(gp)
@@ -81,6 +107,6 @@ let ctlon_p = v(ctlon_p)
 let on_n = v(han_n) - v(hbn_n)
 let on_p = v(han_p) - v(hbn_p)
 set filetype=binary
-write onsample.raw ac vout gn gp lock step ctlon_n ctlon_p on_n on_p
+write onsample.raw ac tank vout gn gp lock step ctlon_n ctlon_p on_n on_p
 .endc
 .end

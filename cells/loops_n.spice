@@ -6,13 +6,13 @@
 * source's gate drive ignores supply ripple. The tail is switched off while acq is low,
 * so the preset holds.
 
-* turn-on amplifier, long pair in strong inversion: about 2 uS with 1 uA of slew current,
-* a low gain for the turn-on loop and a wide input range for its large early samples
+* turn-on amplifier, long pair in moderate inversion: about 4 uS with 1 uA of slew current,
+* a lower gain than the turn-off loop's and a wider input range for its large samples
 .subckt ea_on_n inp inm vdd vss pb acq acqb vpre ctl
 XPT t0 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPS t acqb t0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA a inp t t sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB b inm t t sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA a inp t t sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB b inm t t sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNA a a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB b b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO ctl a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -6,13 +6,13 @@
 * NMOS control devices. The tail is switched off while acq is low,
 * so the preset holds.
 
-* turn-on amplifier, long pair in strong inversion: about 2 uS with 1 uA of slew current,
-* a low gain for the turn-on loop and a wide input range for its large early samples
+* turn-on amplifier, long pair in moderate inversion on 0.5 uA, half the NMOS channel's
+* gain, because the PMOS loops ring together through the tank at the higher one
 .subckt ea_on_p inp inm vdd vss pb acq acqb vpre ctl
-XPT t0 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPT t0 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPS t acqb t0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA a inp t t sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPB b inm t t sky130_fd_pr__pfet_g5v0d10v5 W=1 L=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPA a inp t t sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPB b inm t t sky130_fd_pr__pfet_g5v0d10v5 W=4 L=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNA a a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNB b b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNO ctl a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -23,10 +23,10 @@ XCI ctl vss sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XPR ctl vpre acqb acq vdd vss tg
 .ends ea_on_p
 
-* turn-off amplifier, wide pair in weak inversion on 0.5 uA: about 7 uS, half the NMOS
-* channel's because the NMOS control device here has the steeper transfer; long for low offset
+* turn-off amplifier, wide pair in weak inversion on 0.25 uA: about 3.5 uS, a quarter of the
+* NMOS channel's, for the steeper NMOS control device and the same coupling; long for low offset
 .subckt ea_off_p inp inm vdd vss pb acq acqb vpre ctl
-XPT t0 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPT t0 pb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.5 L=1 ad=0.15 as=0.15 pd=1.58 ps=1.58
 XPS t acqb t0 vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPA a inp t t sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XPB b inm t t sky130_fd_pr__pfet_g5v0d10v5 W=10 L=4 ad=2.9 as=2.9 pd=20.6 ps=20.6

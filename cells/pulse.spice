@@ -20,9 +20,11 @@ XI5 ob out vdd vss inv
 XI6 gs selb vdd vss inv
 XI7 selb sel vdd vss inv
 
-* command seen two gates late, still ahead of the switch, which needs the driver's delay
+* command seen four gates late, still ahead of the switch, which needs the driver's delay
 XI8 out od1 vdd vss inv
-XI9 od1 od vdd vss inv
+XI9 od1 od2 vdd vss inv
+XI24 od2 od3 vdd vss inv
+XI25 od3 od vdd vss inv
 
 * turn-on sample tracks ac until the command arrives
 XG6 od gs son vdd vss nor2

@@ -32,6 +32,11 @@ Xsw v1 x pv vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=
 Xsd v1 x vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcd v1 vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
+* keeper, on once vok is high
+* v1 must follow vdd up a 2 V/us step, which the 0.1 uA pull-up cannot do. The keeper is weak,
+* so Xsd or Xen still pull v1 down at once on a brown-out.
+Xkv v1 vokb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * vref check
 * The bias mirror conducts a few microseconds before vref settles, and a low vref reads as a
 * high supply. en holds v1 low until vref clears the ib diode voltage by about 0.1 V at tt.

@@ -60,6 +60,7 @@ def measure_record(s):
     cycles_p = measure.conducting_cycles(pulses_p)
 
     # Windows in the holds
+    locked = None
     for tag, level in LEVELS:
         names = [f"pce{tag}_pct", f"vout{tag}_v", f"vcr{tag}", f"amp{tag}_v"]
         spans = measure.holds(t, s["target"], level, t_ready)
@@ -81,19 +82,26 @@ def measure_record(s):
                 missing[name] = f"{level} V: {error}"
             continue
         note(f"window {level} V opens at cycle {first} ({window.start * 1e6:.4f} us)")
+        if locked is None:
+            locked = window.start
         figures.update(zip(names, [window.pce, window.vout, window.vcr, window.amplitude]))
 
-    # Turn-off error after Ready
+    # Turn-off error after lock
+    # The loops lock again after the load is switched in at Ready, so the first settled window
+    # under load marks the lock; every conduction after it counts, in holds and ramps alike.
     for side, gate in (("n", "gn"), ("p", "gp")):
         name = f"toff_{side}_ns"
+        if locked is None:
+            missing[name] = "no settled window under load, so no lock to measure from"
+            continue
         errors, kinds, pulses = measure.turn_off_errors(t, s[gate], s["vout"], s["ac"], s["iac"],
-                                                         side, t_ready)
+                                                         side, locked)
         measured = ~np.isnan(errors)
         counts = {kind: kinds.count(kind) for kind in sorted(set(kinds))}
         note(f"M{side.upper()}: {measured.sum()} conducting cycles measured of {len(pulses)} "
              f"({', '.join(f'{value} {key}' for key, value in counts.items())})")
         if not measured.any():
-            missing[name] = f"M{side.upper()} has no measured conduction after Ready"
+            missing[name] = f"M{side.upper()} has no measured conduction after lock"
             continue
         worst = int(np.nanargmax(errors))
         note(f"M{side.upper()} worst at {pulses[worst, 1] * 1e6:.4f} us ({kinds[worst]})")

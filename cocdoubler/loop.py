@@ -7,19 +7,25 @@ import sys
 import numpy as np
 
 from . import rawfile
-from .measure import F0
+from .measure import F0, cycle_amplitudes, transitions
+from .turnon import turn_on_events
 
 LOOPS = ["n_on", "n_off", "p_on", "p_off"]
-SIGNALS = ["time", "target", *LOOPS]
-STEP_SIZE = 0.05
-FLAT = 1e-3
+TURN_ON = {"n_on": ("n", "gn"), "p_on": ("p", "gp")}
+SIGNALS = ["time", "kick", "ac", "tank", "vout", "gn", "gp", *LOOPS]
 POINTS_PER_CYCLE = 64
 TAIL_CYCLES = 8
-BAND = 2e-3
 NOISE_FLOOR = 0.5e-3
 NOISE_FACTOR = 4
 EXCITATION = 10
 MINIMUM_FIT_CYCLES = 6
+
+# Settling bands
+# A turn-on sample is ac's slope times the turn-on error, so its band is a turn-on error (s),
+# taken at the slope that the record shows in the same cycles. A turn-off sample is Ron times
+# the current left at turn-off, and its band stays a voltage.
+ON_BAND = 0.1e-9
+OFF_BAND = 3e-3
 
 
 class LoopError(Exception):
@@ -39,25 +45,40 @@ def cycle_medians(t, y, first, count):
     return np.median(np.interp(grid, t, y), axis=1)
 
 
-def step_instants(t, target, levels):
-    """Instants where the target passes halfway through a move of more than STEP_SIZE between
-    two cycles, each with a level cycle beside it, so that a ramp does not count."""
-    instants = []
-    for k in range(2, len(levels) - 1):
-        move = levels[k] - levels[k - 1]
-        if abs(move) <= STEP_SIZE:
-            continue
-        if abs(levels[k - 1] - levels[k - 2]) > FLAT or abs(levels[k + 1] - levels[k]) > FLAT:
-            continue
-        inside = (t >= (k - 1) / F0) & (t <= (k + 1) / F0)
-        times = t[inside]
-        d = (target[inside] - (levels[k] + levels[k - 1]) / 2) * np.sign(move)
-        crossing = np.flatnonzero((d[:-1] <= 0) & (d[1:] > 0))
-        if not len(crossing):
-            raise LoopError(f"the target's step near cycle {k} has no clean crossing")
-        i = crossing[0]
-        instants.append(times[i] - d[i] * (times[i + 1] - times[i]) / (d[i + 1] - d[i]))
-    return instants
+def kick_pulses(t, kick):
+    """(start, end, sign) of every kick pulse."""
+    starts, ends = transitions(t, np.abs(kick) - 0.5)
+    if len(ends) and (not len(starts) or ends[0] < starts[0]):
+        raise LoopError("the record starts inside a kick")
+    if len(ends) < len(starts):
+        raise LoopError("the record ends inside a kick")
+    pulses = []
+    for start, end in zip(starts, ends):
+        middle = np.interp((start + end) / 2, t, kick)
+        pulses.append((start, end, 1 if middle > 0 else -1))
+    return pulses
+
+
+def turn_on_slopes(s):
+    """Cycle and slope of every turn-on of each switch."""
+    slopes = {}
+    for name, (side, gate) in TURN_ON.items():
+        events = turn_on_events(s["time"], s["ac"], s[gate], s["vout"], side)
+        cycles = np.floor(events[:, 0] * F0).astype(int)
+        slopes[name] = (cycles, events[:, 2])
+    return slopes
+
+
+def band(name, slopes, first, end):
+    """Settling band of a loop over cycles first .. end-1."""
+    if name not in TURN_ON:
+        return OFF_BAND
+    cycles, values = slopes[name]
+    inside = values[(cycles >= first) & (cycles < end)]
+    inside = inside[np.isfinite(inside)]
+    if len(inside) < (end - first) / 2:
+        raise LoopError(f"{name}: only {len(inside)} turn-ons with a slope in cycles {first} to {end - 1}")
+    return ON_BAND * float(np.median(inside))
 
 
 # Fits
@@ -72,43 +93,69 @@ def ar2_poles(d):
     return np.roots([1.0, -a1, -a2])
 
 
-class Response:
-    """One loop's per-cycle held difference after one step."""
+def fit_poles(d, floor):
+    """Poles of the two-mode fit whose own mode reaches floor somewhere in d.
 
-    def __init__(self, values):
+    With one mode in the data the two-mode fit is ill-conditioned, and its second pole is set
+    by the noise, anywhere up to and beyond the unit circle; its mode is then no larger than
+    the noise, so it is dropped.
+    """
+    d = np.asarray(d, dtype=float)
+    poles = ar2_poles(d)
+    k = np.arange(len(d))
+    basis = np.column_stack([poles[0] ** k, poles[1] ** k, np.ones(len(d))])
+    amplitudes, *_ = np.linalg.lstsq(basis, d.astype(complex), rcond=None)
+    reach = np.abs(amplitudes[:2]) * np.max(np.abs(basis[:, :2]), axis=0)
+    kept = poles[reach > floor]
+    return kept if len(kept) else poles[[np.argmax(reach)]]
+
+
+class Response:
+    """One loop's per-cycle held difference after one kick, judged against its band.
+
+    The noise is the smaller spread of the loop while locked before the kicks and at the end
+    of this response, so that a ring in either one does not hide the response.
+    """
+
+    def __init__(self, values, band, locked_spread):
         values = np.asarray(values, dtype=float)
         if len(values) < TAIL_CYCLES + MINIMUM_FIT_CYCLES:
             raise LoopError(f"{len(values)} cycles are too few")
+        self.band = band
         tail = values[-TAIL_CYCLES:]
         self.spread = tail.max() - tail.min()
         self.settled = tail.mean()
         self.deviation = values - self.settled
-        self.noise = max(NOISE_FLOOR, NOISE_FACTOR * tail.std())
+        self.noise = max(NOISE_FLOOR, NOISE_FACTOR * min(locked_spread, tail.std()))
 
         # Count the cycles until the deviation stays inside the band
-        outside = np.flatnonzero(np.abs(self.deviation) > BAND)
+        outside = np.flatnonzero(np.abs(self.deviation) > band)
         self.settle_cycles = int(outside[-1]) + 1 if len(outside) else 0
 
-        # Fit the cycles that stand above the noise
-        # A response too short for a fit still bounds its pole by how fast it falls into the
-        # noise. One still moving at the end gets a fit over all its cycles, for the log alone.
-        above = np.flatnonzero(np.abs(self.deviation) > self.noise)
+        # Fit the free response, from the peak to the last cycle above the noise
+        # The cycles before the peak still carry the kick through the hold and the amplifier, so
+        # a two-mode fit over them reads a pole too large. A response too short for a fit still
+        # bounds its pole by how fast it falls into the noise. One still moving at the end gets
+        # a fit over all its cycles after the peak, for the log alone.
+        magnitude = np.abs(self.deviation)
+        self.start = int(np.argmax(magnitude))
+        above = np.flatnonzero(magnitude > self.noise)
         self.fit_cycles = int(above[-1]) + 1 if len(above) else 0
         self.poles = None
         self.bound = None
-        peak = np.abs(self.deviation).max()
+        peak = magnitude[self.start]
         if self.still_moving:
             self.fit_cycles = len(values)
-            self.poles = ar2_poles(self.deviation)
+            self.poles = fit_poles(self.deviation[self.start:], self.noise)
         elif peak >= EXCITATION * self.noise:
-            if self.fit_cycles >= MINIMUM_FIT_CYCLES:
-                self.poles = ar2_poles(self.deviation[:self.fit_cycles])
+            if self.fit_cycles - self.start >= MINIMUM_FIT_CYCLES:
+                self.poles = fit_poles(self.deviation[self.start:self.fit_cycles], self.noise)
             else:
-                self.bound = float((self.noise / peak) ** (1 / self.fit_cycles))
+                self.bound = float((self.noise / peak) ** (1 / (self.fit_cycles - self.start)))
 
     @property
     def still_moving(self):
-        return bool(self.spread > BAND)
+        return bool(self.spread > self.band)
 
     @property
     def pole(self):
@@ -120,7 +167,7 @@ class Response:
         if self.poles is not None:
             return (("unsettled, " if self.still_moving else "") + "poles "
                     + ", ".join(f"{p.real:.3f}{p.imag:+.3f}j" for p in self.poles)
-                    + f" over {self.fit_cycles} cycles")
+                    + f" over cycles {self.start} to {self.fit_cycles - 1}")
         if self.bound is not None:
             return f"inside the noise after {self.fit_cycles} cycles, pole below {self.bound:.3f}"
         return "no fit, deviation within the noise"
@@ -137,57 +184,66 @@ def load(path):
 
 
 def measure_record(s):
-    """pole and settle_cycles over every loop and step; raises LoopError where one cannot be had."""
+    """pole and settle_cycles over every loop and kick; raises LoopError where one cannot be had."""
     t = s["time"]
     count = int(np.floor(t[-1] * F0 + 1e-9))
     if count < 2 * (TAIL_CYCLES + MINIMUM_FIT_CYCLES):
         raise LoopError(f"record too short ({t[-1] * 1e6:.3f} us)")
 
-    # Find the steps and the first whole cycle after each
-    levels = cycle_medians(t, s["target"], 0, count)
-    instants = step_instants(t, s["target"], levels)
-    if not instants:
-        raise LoopError("the target never steps")
-    steps = [int(np.ceil(instant * F0)) for instant in instants]
-    if steps[0] < TAIL_CYCLES + 1:
-        raise LoopError(f"the first step comes at cycle {steps[0]}, before the loops can lock")
-    note(f"steps at {', '.join(f'{instant * 1e6:.4f} us' for instant in instants)}, "
-         f"first whole cycles {', '.join(str(k) for k in steps)} of {count}")
+    # Find the kicks and the first whole cycle after each
+    pulses = kick_pulses(t, s["kick"])
+    if not pulses:
+        raise LoopError("the controls are never kicked")
+    firsts = [int(np.ceil(end * F0 - 1e-9)) for _, end, _ in pulses]
+    ends = [int(np.floor(start * F0 + 1e-9)) for start, _, _ in pulses[1:]] + [count]
+    locked = int(np.floor(pulses[0][0] * F0 + 1e-9))
+    if locked < TAIL_CYCLES:
+        raise LoopError(f"the first kick comes in cycle {locked}, before the loops can lock")
+    note(f"kicks at {', '.join(f'{start * 1e6:.4f} us ({sign:+d})' for start, _, sign in pulses)}, "
+         f"first whole cycles {', '.join(str(k) for k in firsts)} of {count}")
+    swing = cycle_amplitudes(t, s["tank"], locked - TAIL_CYCLES, TAIL_CYCLES)
+    note(f"tank amplitude {swing.mean():.4f} V and vout {np.median(s['vout']):.4f} V before the kicks")
 
-    # Check the lock before the first step
+    # Check the lock before the first kick, and take each loop's spread there
+    slopes = turn_on_slopes(s)
     held = {name: cycle_medians(t, s[name], 0, count) for name in LOOPS}
     problems = []
+    spread = {}
     for name in LOOPS:
-        before = held[name][steps[0] - 1 - TAIL_CYCLES:steps[0] - 1]
-        if before.max() - before.min() > BAND:
+        before = held[name][locked - TAIL_CYCLES:locked]
+        spread[name] = before.std()
+        limit = band(name, slopes, locked - TAIL_CYCLES, locked)
+        if before.max() - before.min() > limit:
             problems.append(f"{name} moves {(before.max() - before.min()) * 1e3:.2f} mV in the "
-                            f"{TAIL_CYCLES} cycles before the first step")
+                            f"{TAIL_CYCLES} cycles before the first kick, band {limit * 1e3:.2f} mV")
 
-    # Fit every loop after every step
+    # Fit every loop after every kick
     pole, settle, worst = 0.0, 0, None
     fitted = {name: 0 for name in LOOPS}
-    ends = [k - 1 for k in steps[1:]] + [count]
-    for step, end in zip(steps, ends):
+    for first, end in zip(firsts, ends):
         for name in LOOPS:
             try:
-                response = Response(held[name][step:end])
+                response = Response(held[name][first:end], band(name, slopes, first, end),
+                                    spread[name])
             except LoopError as error:
-                raise LoopError(f"{name} after the step at cycle {step}: {error}") from None
+                raise LoopError(f"{name} after the kick at cycle {first}: {error}") from None
             if response.pole is not None:
                 fitted[name] += 1
                 if response.pole > pole:
-                    pole, worst = response.pole, f"{name} at cycle {step}"
-            note(f"{name} at cycle {step}: peak {np.abs(response.deviation).max() * 1e3:.2f} mV, "
-                 f"last {TAIL_CYCLES} cycles within {response.spread * 1e3:.2f} mV, "
-                 f"settled in {response.settle_cycles} cycles, {response.describe()}")
+                    pole, worst = response.pole, f"{name} at cycle {first}"
+            note(f"{name} at cycle {first}: peak {np.abs(response.deviation).max() * 1e3:.2f} mV, "
+                 f"band {response.band * 1e3:.2f} mV, last {TAIL_CYCLES} cycles within "
+                 f"{response.spread * 1e3:.2f} mV, settled in {response.settle_cycles} cycles, "
+                 f"{response.describe()}")
             if response.still_moving:
                 problems.append(f"{name} moves {response.spread * 1e3:.2f} mV in the last "
-                                f"{TAIL_CYCLES} cycles after the step at cycle {step}")
+                                f"{TAIL_CYCLES} cycles after the kick at cycle {first}, band "
+                                f"{response.band * 1e3:.2f} mV")
             settle = max(settle, response.settle_cycles)
 
     missing = [name for name in LOOPS if not fitted[name]]
     if missing:
-        problems.append(f"no step moved {', '.join(missing)} above the noise")
+        problems.append(f"no kick moved {', '.join(missing)} above the noise")
     if problems:
         raise LoopError("; ".join(problems))
     note(f"largest pole from {worst}")

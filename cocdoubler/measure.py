@@ -203,24 +203,38 @@ def turn_off_errors(t, gate, vout, ac, iac, side, after):
     errors = np.full(len(pulses), np.nan)
     kinds = []
     for index, (t_on, t_off) in enumerate(pulses):
-        t_zero, kind = zero_current(t, ac, forward * iac, forward, t_on, t_off)
+        t_leave = leaving_time(t, gate, vout, on_high, t_on, t_off)
+        t_zero, kind = zero_current(t, ac, forward * iac, forward, t_on, t_leave, t_off)
         if t_zero is not None:
             errors[index] = abs(t_off - t_zero)
         kinds.append(kind)
     return errors, kinds, pulses
 
 
-def zero_current(t, ac, flow, forward, t_on, t_off):
-    """t_zero of one conduction; flow is the pin current with the forward sign positive."""
-    inside = slice(np.searchsorted(t, t_on, side="right"), np.searchsorted(t, t_off, side="left"))
-    times = np.concatenate([[t_on], t[inside], [t_off]])
-    values = np.concatenate([[np.interp(t_on, t, flow)], flow[inside], [np.interp(t_off, t, flow)]])
+def leaving_time(t, gate, vout, on_high, t_on, t_off):
+    """Where the gate last leaves 90 % of its on swing before t_off (t_off if it never got there)."""
+    inside = slice(np.searchsorted(t, t_on, side="right"), np.searchsorted(t, t_off, side="right"))
+    level = 0.9 * vout[inside]
+    d = gate[inside] - level if on_high else (vout[inside] - level) - gate[inside]
+    _, leaves = transitions(t[inside], d)
+    return leaves[-1] if len(leaves) else t_off
+
+
+def zero_current(t, ac, flow, forward, t_on, t_leave, t_off):
+    """t_zero of one conduction; flow is the pin current with the forward sign positive.
+
+    A late turn-off is judged only up to t_leave, where the gate starts to fall, because its
+    feedthrough then pulls the pin current the reverse way while the channel still conducts.
+    """
+    inside = slice(np.searchsorted(t, t_on, side="right"), np.searchsorted(t, t_leave, side="left"))
+    times = np.concatenate([[t_on], t[inside], [t_leave]])
+    values = np.concatenate([[np.interp(t_on, t, flow)], flow[inside], [np.interp(t_leave, t, flow)]])
 
     # No forward current at all: the whole pulse is error
     if not np.any(values > 0):
         return t_on, "no forward current"
 
-    # Late: the last sign change before t_off goes from forward to reverse
+    # Late: the last sign change before t_leave goes from forward to reverse
     if values[-1] <= 0:
         last = np.flatnonzero(values > 0)[-1]
         a, b = values[last], values[last + 1]

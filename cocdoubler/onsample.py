@@ -8,17 +8,19 @@ import numpy as np
 
 from . import rawfile
 from .loop import cycle_medians
-from .measure import F0, transitions
+from .measure import F0, cycle_amplitudes, transitions
+from .turnon import turn_on_events
 
 SIDES = {"n": ("gn", "on_n"), "p": ("gp", "on_p")}
-SIGNALS = ["time", "ac", "vout", "gn", "gp", "lock", "step", "on_n", "on_p"]
-SETTLE_CYCLES = 12
-MEASURE_CYCLES = 4
-HOLD_SPREAD = 10e-3
-GATE_LEAD = 1e-9
-SEARCH_SPAN = 40e-9
-FIT_SPAN = 20e-9
-PAST_REFERENCE = 30e-3
+SIGNALS = ["time", "ac", "tank", "vout", "gn", "gp", "lock", "step", "on_n", "on_p"]
+SETTLE_CYCLES = 9
+MEASURE_CYCLES = 3
+
+# A held sample counts as settled once it moves less than this much turn-on error (s) over
+# the measured cycles, taken at ac's own slope there, or less than this share of itself. Far
+# from zero only the sample's sign counts, so a slow creep of the tank there is allowed.
+HOLD_BAND = 0.1e-9
+HOLD_SHARE = 0.05
 
 
 class OnSampleError(Exception):
@@ -27,61 +29,6 @@ class OnSampleError(Exception):
 
 def note(text):
     print(f"onsample: {text}", file=sys.stderr, flush=True)
-
-
-# Turn-on error of one event
-
-def gate_ons(t, gate, vout, side):
-    """Instants where a gate turns its switch on, at half of vout."""
-    d = gate - vout / 2 if side == "n" else vout / 2 - gate
-    ons, _ = transitions(t, d)
-    return ons
-
-
-def reference_crossing(t, approach, t_gate):
-    """Where approach (ac's distance past its reference) would reach zero, from its run-up.
-
-    The run-up ends before the gate rises and before ac has gone PAST_REFERENCE beyond the
-    reference, where a body diode or the switch starts to bend it. Until then ac follows the
-    tank, so a sinusoid at f0 is fitted to it; a parabola would be off by a quarter of a
-    nanosecond when it reaches 3 ns forward.
-    """
-    first = np.searchsorted(t, t_gate - SEARCH_SPAN)
-    last = np.searchsorted(t, t_gate - GATE_LEAD)
-    beyond = np.flatnonzero(approach[first:last] > PAST_REFERENCE)
-    end = first + (beyond[0] if len(beyond) else last - first)
-    if end < 1:
-        return None
-    t_end = t[end - 1]
-    inside = (t >= t_end - FIT_SPAN) & (t <= t_end)
-    if inside.sum() < 5 or t_end - t[inside][0] < FIT_SPAN / 2:
-        return None
-
-    # Fit offset + c cos + s sin, then solve offset + radius cos(x - phase) = 0
-    x = 2 * np.pi * F0 * (t[inside] - t_end)
-    rows = np.column_stack([np.ones_like(x), np.cos(x), np.sin(x)])
-    (offset, c, s), *_ = np.linalg.lstsq(rows, approach[inside], rcond=None)
-    radius, phase = np.hypot(c, s), np.arctan2(s, c)
-    if radius == 0 or abs(offset) > radius:
-        return None
-    spread = np.arccos(-offset / radius)
-    roots = phase + np.array([spread, -spread])
-    rising = roots[-radius * np.sin(roots - phase) > 0]
-    rising = (rising + np.pi) % (2 * np.pi) - np.pi
-    near = rising[np.abs(rising) < 2 * np.pi * F0 * FIT_SPAN]
-    if not len(near):
-        return None
-    return t_end + near[np.argmin(np.abs(near))] / (2 * np.pi * F0)
-
-
-def turn_on_errors(t, ac, gate, vout, side):
-    """(t_gate, error) of every turn-on; error = t_reference - t_gate, positive early, nan if none."""
-    approach = -ac if side == "n" else ac - vout
-    events = []
-    for t_gate in gate_ons(t, gate, vout, side):
-        t_ref = reference_crossing(t, approach, t_gate)
-        events.append((t_gate, np.nan if t_ref is None else t_ref - t_gate))
-    return np.array(events).reshape(-1, 2)
 
 
 # Steps
@@ -106,17 +53,13 @@ def step_windows(t, lock, step):
 def step_points(t, signals, side, windows):
     """Median turn-on error and held sample over the last cycles of each step."""
     gate, held = SIDES[side]
-    events = turn_on_errors(t, signals["ac"], signals[gate], signals["vout"], side)
+    events = turn_on_events(t, signals["ac"], signals[gate], signals["vout"], side)
     points = []
     for begin, end, level in windows:
         if (end - begin) * F0 < SETTLE_CYCLES + MEASURE_CYCLES - 0.02:
             raise OnSampleError(f"step {level:+.0f} lasts {(end - begin) * F0:.2f} cycles, fewer "
                                 f"than {SETTLE_CYCLES + MEASURE_CYCLES}")
         span = end - MEASURE_CYCLES / F0, end
-        values = cycle_medians(t, signals[held], span[0] * F0, MEASURE_CYCLES)
-        if values.max() - values.min() > HOLD_SPREAD:
-            raise OnSampleError(f"M{side.upper()} step {level:+.0f}: held sample still moves "
-                                f"{(values.max() - values.min()) * 1e3:.1f} mV")
         inside = events[(events[:, 0] >= span[0]) & (events[:, 0] < span[1])]
         if len(inside) != MEASURE_CYCLES:
             raise OnSampleError(f"M{side.upper()} step {level:+.0f}: {len(inside)} turn-ons in "
@@ -124,7 +67,18 @@ def step_points(t, signals, side, windows):
         if np.isnan(inside[:, 1]).any():
             raise OnSampleError(f"M{side.upper()} step {level:+.0f}: ac never reaches its "
                                 f"reference in some cycle")
-        points.append((level, float(np.median(inside[:, 1])), float(np.median(values))))
+
+        # Check the hold against the band, in turn-on error at this step's slope
+        slope = float(np.median(inside[:, 2]))
+        values = cycle_medians(t, signals[held], span[0] * F0, MEASURE_CYCLES)
+        timed, shared = HOLD_BAND * slope, HOLD_SHARE * np.abs(values).min()
+        spread = values.max() - values.min()
+        if spread > max(timed, shared):
+            raise OnSampleError(f"M{side.upper()} step {level:+.0f}: held sample still moves "
+                                f"{spread * 1e3:.1f} mV, more than {timed * 1e3:.1f} mV "
+                                f"({HOLD_BAND * 1e9:.2f} ns at {slope * 1e-6:.0f} mV/ns) and "
+                                f"{shared * 1e3:.1f} mV ({HOLD_SHARE:.0%} of the sample)")
+        points.append((level, float(np.median(inside[:, 1])), float(np.median(values)), slope))
     return points
 
 
@@ -132,7 +86,7 @@ def zero_crossings(points):
     """Turn-on errors where the held sample changes sign between neighbouring steps."""
     points = sorted(points)
     found = []
-    for (_, error_a, held_a), (_, error_b, held_b) in zip(points[:-1], points[1:]):
+    for (_, error_a, held_a, *_), (_, error_b, held_b, *_) in zip(points[:-1], points[1:]):
         if held_a == 0:
             found.append(error_a)
         elif held_a * held_b < 0:
@@ -158,12 +112,19 @@ def measure_record(signals):
     if len(windows) < 2:
         raise OnSampleError(f"{len(windows)} steps after the lock, too few")
     note(f"{len(windows)} steps from {windows[0][0] * 1e6:.3f} us")
+
+    # Log the tank's amplitude over the steps
+    first, last = int(np.ceil(windows[0][0] * F0)), int(np.floor(windows[-1][1] * F0))
+    if last > first:
+        swing = cycle_amplitudes(t, signals["tank"], first, last - first)
+        note(f"tank amplitude {swing.min():.3f} to {swing.max():.3f} V over the steps")
+
     figures = {}
     for side in SIDES:
         points = step_points(t, signals, side, windows)
-        for level, error, held in points:
+        for level, error, held, slope in points:
             note(f"M{side.upper()} step {level:+.0f}: turn-on {error * 1e9:+.3f} ns, "
-                 f"held sample {held * 1e3:+.2f} mV")
+                 f"held sample {held * 1e3:+.2f} mV, slope {slope * 1e-6:.0f} mV/ns")
         crossings = zero_crossings(points)
         if not crossings:
             raise OnSampleError(f"M{side.upper()}: held sample keeps one sign over the steps")

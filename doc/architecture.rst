@@ -98,11 +98,11 @@ each shared afterwards onto a 0.5 pF hold capacitor, so the hold moves halfway t
 sample. The capacitors sample against the reference and are shared with their bottom plates on
 ``vss``, so a PMOS-channel sample taken near ``vout`` reaches its amplifier near ``vss``.
 
-- The turn-on sample tracks ``ac`` while the switch is off and opens two gate delays after the
+- The turn-on sample tracks ``ac`` while the switch is off and opens four gate delays after the
   comparator's command, before the driver has brought the gate to threshold. It then holds
   ``ac`` just before conduction: positive (NMOS) if the switch is early, the body diode's
   voltage if it is late.
-- The turn-off sample tracks ``ac`` while the switch conducts and opens two gate delays after
+- The turn-off sample tracks ``ac`` while the switch conducts and opens four gate delays after
   the command drops, while the switch is still on. It then holds -Ron*i, which is linear in
   the turn-off error and has the same scale as the comparator's threshold, so the loop gain does
   not depend on the slope.
@@ -156,7 +156,7 @@ Departures from the plan
   off, so it held the body diode's or the reverse current's voltage and the loop worked as a
   bang-bang control.
 - The turn-on sample is timed from the comparator's command, inside the channel, not from a
-  buffer stage of the driver, because the channel's ports do not reach the driver. The two gate
+  buffer stage of the driver, because the channel's ports do not reach the driver. The four gate
   delays are shorter than the driver's delay to threshold at every corner.
 - The thresholds come from two separate reference branches with the input transistor's gate
   switched between them, rather than two currents into one reference input. Each branch keeps

@@ -48,7 +48,7 @@ column names the test or run that covers it; where that test is not built yet, i
      - The turn-on sample taken 2.5 ns into conduction reads the tank's displacement current
        through Ron, so the loop locks 11 ns early.
      - breaks the turn-on loops
-     - The turn-on sample tracks ac and opens two gate delays after the command, ahead of
+     - The turn-on sample tracks ac and opens four gate delays after the command, ahead of
        the driver's own delay, so it closes before the switch conducts. A 10 ns minimum
        on-time follows.
      - ``loop`` bench, rows ``on_sample_n`` and ``on_sample_p`` (the sample changes sign

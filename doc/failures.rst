@@ -18,7 +18,7 @@ Channels
 - **Samples taken on the wrong side of the switching edge.** Ending both samples on gate
   detectors put four gate delays after the gate crossed its level, by which time the gate had
   moved 2 V. The turn-on sample then held -Ron*i of a conducting switch and drove the turn-on
-  source to its top; the turn-off sample held the body diode's voltage. Both samples now end two
+  source to its top; the turn-off sample held the body diode's voltage. Both samples now end a few
   gate delays after the comparator's command edge, ahead of the driver.
 - **PMOS turn-on loop at half the cycle rate.** With a 2/2 um NMOS control device the loop gain
   was above the stable limit of the two-pole loop and the held sample changed sign every cycle.
@@ -103,3 +103,38 @@ Benches and measurements
   never crossed zero; the case uses a 0.1 ns decay and a 1 % share.
 - **Ringing on the bias bench's sense node.** Trapezoidal integration rang and start_us read
   10 us; the bias bench uses Gear integration.
+- **Samples a gate delay ahead of the switch.** With the samples opening two gate delays after
+  the command, both loops locked about 1 ns late (the driver's own delay less the two gates), so
+  the switches turned off with a little reverse current. The samples now open four gate delays
+  after the command.
+- **Turn-off error read as zero.** The turn-off measurement took any zero crossing of the pin
+  current before t_off as a late turn-off; MN's and MP's gate feedthrough, 3 to 5 mA while the
+  gate falls, crossed zero just before t_off on every cycle, so every turn-off read about 0 ns.
+  A late turn-off now needs the crossing before the gate leaves 90 % of its swing.
+- **Spurious brown-out at Ready.** When the load is switched in, vout falls at up to 2 V/us; vl
+  drooped to 1.16 V and vref dipped to 0.99 V, so the vl-good detector reset the sequencer and the
+  doubler fell back to its passive state. The fixes, each at its block:
+
+  - vlogic: its Miller capacitor from the pass gate to vl needed Cc*dV/dt from a sub-microamp
+    amplifier and pushed it into vl. Cc is 1 pF and two slope sensors, one for each direction of
+    the supply, drive the pass gate through a dead band. Current-buffer compensation (unstable
+    over the load range) and a current-mode gate (about 100 pF) were tried first.
+  - bias: the PMOS mirror gates lagged the step and the core current dipped 25 %; the cascodes
+    now have their own gate bias and the core an NMOS cascode. vref comes from a filtered replica
+    through a buffer with an NMOS output stage, which has no capacitor to a node that moves with
+    vdd.
+  - start-up detector and level shifters: nodes released by slow pull-ups lagged a rising supply
+    by about 1.2 V for 10 us; each has a weak keeper once released.
+- **Slope sensors' mismatch.** Small weak-inversion mirrors gave the vlogic slope sensors ±50 %
+  gain under mismatch; they are longer, and the falling dead band is a matched difference.
+
+Delay-loop benches
+------------------
+
+- **Loops not excited.** A 0.1 V amplitude step moved the loops less than their own cycle-to-cycle
+  spread, so the pole fits were fits to noise. The loop bench kicks each control node instead.
+- **Simulator jitter.** A 0.5 ns maximum step gave 0.15 ns of turn-on jitter; the loop benches
+  run at 0.2 ns.
+- **PMOS loops ringing together.** The PMOS turn-on and turn-off loops rang as a coupled pair
+  through the tank at 0.885 a cycle. The PMOS amplifiers now run on half and a quarter of the
+  NMOS channel's tail current (0.846 at tt).

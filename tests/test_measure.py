@@ -233,6 +233,21 @@ class TurnOff(unittest.TestCase):
         found, _, _ = measure.turn_off_errors(t, gate, vout, ac, iac, "n", 0)
         self.assertAlmostEqual(found[0], 3e-9, delta=0.2e-9)
 
+    def test_feedthrough_on_the_falling_gate_before_t_off(self):
+        # 1 ns early with 5 mA of feedthrough centred on t_off: the pin current crosses zero
+        # while the gate is still falling towards t_off, which a search for a crossing before
+        # t_off would take as a late turn-off of about 0 ns
+        for side in ("n", "p"):
+            with self.subTest(side=side):
+                print(f"turn-off: M{side.upper()} 1 ns early with 5 mA feedthrough before t_off")
+                t, gate, vout, ac, iac, offs, _ = records.turn_off_record(side, [-1e-9], feedthrough=5e-3)
+                forward = -1.0 if side == "n" else 1.0
+                before = (t > offs[0] - 0.5e-9) & (t < offs[0])
+                self.assertTrue(np.any(forward * iac[before] < 0))
+                found, kinds, _ = measure.turn_off_errors(t, gate, vout, ac, iac, side, 0)
+                self.assertEqual(kinds, ["early"])
+                self.assertAlmostEqual(found[0], 1e-9, delta=0.2e-9)
+
 
 if __name__ == "__main__":
     unittest.main()

@@ -21,7 +21,7 @@ VOUT = 2.7
 SWING = 1.6
 LOCK_CYCLES = 10
 LEVELS = [0, 1, -1, 2, -2, 3, -3]
-NAMES = ["time", "ac", "vout", "gn", "gp", "lock", "step", "on_n", "on_p"]
+NAMES = ["time", "ac", "tank", "vout", "gn", "gp", "lock", "step", "on_n", "on_p"]
 
 # Phases where the free ac (VOUT/2 + SWING cos) falls through 0 and rises through VOUT
 PHASE_N = math.acos(-VOUT / 2 / SWING)
@@ -79,7 +79,8 @@ def onsample_record(lead_n=0.4e-9, lead_p=1.0e-9, centre_n=0.2e-9, centre_p=-0.3
 
     lock = np.where(t < LOCK_CYCLES / F0, 1.0, 0.0)
     step = np.where(t < LOCK_CYCLES / F0, 0.0, level_of[np.minimum((t * F0).astype(int), cycles - 1)])
-    return {"time": t, "ac": ac, "vout": np.full_like(t, VOUT), "gn": gn, "gp": gp,
+    return {"time": t, "ac": ac, "tank": SWING * np.cos(OMEGA * t), "vout": np.full_like(t, VOUT),
+            "gn": gn, "gp": gp,
             "lock": lock, "step": step, "on_n": on["n"], "on_p": on["p"]}
 
 
@@ -168,9 +169,18 @@ class OnSample(unittest.TestCase):
         self.assertNotEqual(code, 0)
         self.assertIn("still moves", log)
 
+    def test_hold_band_is_a_time(self):
+        print("onsample: a hold still moving a few mV fails a band of 0.1 ns at 36.6 mV/ns")
+        # Jumps of four to six levels (150 to 220 mV), keeping 0.85 a cycle, leave 18 to 26 mV
+        # after 13 cycles, which move 4 to 7 mV over the last three.
+        code, figures, log = self.measure(keep=0.85)
+        self.assertNotEqual(code, 0)
+        self.assertIn("still moves", log)
+        self.assertIn("more than 3.7 mV (0.10 ns at 37 mV/ns)", log)
+
     def test_short_steps_fail(self):
         print("onsample: steps shorter than the settling and measuring cycles")
-        code, figures, log = self.measure(step_cycles=12)
+        code, figures, log = self.measure(step_cycles=10)
         self.assertNotEqual(code, 0)
         self.assertIn("fewer than", log)
 
