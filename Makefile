@@ -10,9 +10,9 @@ include rtl/seq.mk
 
 all: doubler plot
 
-# Run the typical whole-circuit bench
+# Run the typical whole-circuit bench into 500 ohm
 doubler: seq
-	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --out build/doubler_tt
+	$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at rl=500 --out build/doubler_tt
 
 # Plot vout, ac and both gates of that run
 plot:

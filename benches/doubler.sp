@@ -3,13 +3,24 @@ cocdoubler whole-circuit bench
 * Cold start at 1.7 V with Co empty. RL is switched in once Ready rises; the amplitude then
 * holds at 1.7, 1.5 and 1.2 V. The ramps are slow enough that the load alone can pull vout
 * down through Cs and Co, so both diodes keep conducting every cycle.
+* KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
+* in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
+.option klu
+
 .include ../cells/cocdoubler.spice
 .include link.inc
 
-.param tcycle={1/6.78e6}
-.param hold1=12 hold15=11 hold12=14
-.param rate={0.8*(2*1.2/rl)*tcycle/67e-9/tcycle*1e-6}
-.param ramp1={0.2/rate} ramp2={0.3/rate}
+* holds in us after Ready: at 1.7 V the tank and the loops settle from the load step in about
+* 10 us at typical; each later window opens about 3 us into its hold and lasts 3 us. The rows
+* take the 1.5 V window at 500 ohm and 2 kohm and the 1.2 V window at 500 ohm alone, so the
+* other holds only cover the turn-off rows' amplitude range.
+.param hold1=15
+.param hold15={rl == 200 ? 3 : 7.5}
+.param hold12={rl == 500 ? 8 : 3}
+* ramps: the amplitude falls at 80 % of the rate at which the load, 2 A/rl, can pull Cs and two
+* Co down (second review case R3), an exponential with this time constant in us
+.param tau={rl*(47e-9 + 2*10e-9)/(0.8*2)*1e6}
+.param ramp1={tau*ln(1.7/1.5)} ramp2={tau*ln(1.5/1.2)}
 .param t15={hold1+ramp1} t15end={t15+hold15} t12={t15end+ramp2} tend={t12+hold12}
 .csparam tend={tend}
 
@@ -37,14 +48,22 @@ Cclock since 0 1p
 Rclock since 0 1e12
 
 * amplitude schedule, after a 10 us soft start
-Btarget target 0 v=min(time/10u, 1)*(1.7 - 0.2*min(max((v(since)-{hold1})/{ramp1}, 0), 1) - 0.3*min(max((v(since)-{t15end})/{ramp2}, 0), 1))
+* The first term falls from 1.7 V to 1.5 V from hold1 on; the second stays above it until
+* t15end and then falls from 1.5 V to 1.2 V.
+Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-max(v(since)-{hold1}, 0)/{tau})), max(1.2, 1.5*exp(({t15end}-v(since))/{tau})))
 Rtarget target 0 1Meg
 
 .control
 set num_threads=1
+* ngspice cuts the truncation tolerance to 1 when a circuit has XSPICE devices (the
+* sequencer's bridges); 7 is its own default and that of every other bench here, and halves
+* the steps
+set xtrtol=7
 save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(since)
 stop when v(since) > $&tend
-tran 0.5n 150u
+* steps of at most 2 ns: 0.5 ns gave the same gate edges within 0.1 ns on the first 20 us,
+* for 1.2 times the CPU time
+tran 0.5n 150u 0 2n
 let ac = v(ac)
 let iac = i(viac)
 let vout = v(vout)

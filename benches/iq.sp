@@ -3,6 +3,10 @@ cocdoubler controller current bench
 * The controller (bias, start-up detector, logic rail, both channels, shifters and the
 * sequencer) runs from Vctl and the drivers from Vdrv, both at {vdd}, while the doubler
 * switches from a 1.7 V tank. The sequencer draws nothing in co-simulation.
+* KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
+* in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
+.option klu
+
 .include link.inc
 
 * controller
@@ -34,6 +38,9 @@ Cs tank ac 47n
 
 .control
 set num_threads=1
+* ngspice cuts the truncation tolerance to 1 when a circuit has XSPICE devices (the
+* sequencer's bridges); 7 is its own default and that of every other bench here
+set xtrtol=7
 save i(vctl)
 tran 1n 20u
 meas tran ictl avg i(vctl) from=18.525u to=20u

@@ -4,6 +4,10 @@ cocdoubler delay-loop bench
 * at {vamp} and vout held where the doubler puts it into {rl}. The loops acquire from their
 * preset. Once they have locked, a charge kick steps every loop's control voltage and each loop
 * settles again on its own amplifier. The record after the kick is long enough for a pole of 0.9.
+* KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
+* in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
+.option klu
+
 .include loop_tank.inc
 
 .param tacq=0.5u tkick=8.5u cycles=40

@@ -6,6 +6,10 @@ cocdoubler turn-on sample bench
 * around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops stay closed on their
 * own amplifiers. The receive tank is driven from its settled state at {vamp}, and vout is held
 * where the doubler puts it into {rl}.
+* KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
+* in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
+.option klu
+
 .include ../cells/sense_n.spice
 .include ../cells/sense_p.spice
 .include ../cells/loops_n.spice

@@ -3,6 +3,10 @@ cocdoubler passive start bench
 * The controller is held off (act, acq and the comparators' enable low), so only the
 * diode-connected switches, their body diodes and the start-up diode charge Co from a
 * 1.7 V tank. The controller still loads vout with its own supply current.
+* KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
+* in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
+.option klu
+
 .include link.inc
 
 * controller, held off

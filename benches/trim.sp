@@ -5,6 +5,8 @@ cocdoubler offset-source trim bench
 * models, the cells and the tank states ahead of this text and the control section after it.
 * case 0 is the steepest edge, case 1 the gentlest and case 2 the corner's vdd with the tank
 * idle, for the comparator offsets.
+* Sparse, the default solver: with KLU the operating points of the sweeps failed to converge.
+
 .param case=0
 .param vsup={case == 0 ? steep_vout : (case == 1 ? gentle_vout : vdd)}
 .param itank={case == 0 ? steep_itank : (case == 1 ? gentle_itank : 0)}

@@ -130,7 +130,9 @@ def main():
             print(f"{name} = {figures[name]:.6g}")
         else:
             note(f"{name} not measured: {missing.get(name, 'unknown reason')}")
-    return 1 if len(figures) < len(figure_names()) else 0
+    # A figure that could not be taken is left unprinted, so every row that needs it fails as not
+    # measured; the run's other figures still stand. No figure at all is a failed run.
+    return 0 if figures else 1
 
 
 if __name__ == "__main__":

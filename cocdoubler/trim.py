@@ -26,7 +26,7 @@ SOURCES = [
     ("p_off", "p", "xsp.roff", "ctloffp"),
 ]
 RANGE_VECTORS = ["v(sweep)", "v(vout)", "v(ibn)", "v(ibp)"] + [f"v({node})" for _, _, node, _ in SOURCES]
-LOCK_VECTORS = ["v(vout)", "v(gn)", "v(gp)"] + [f"v({node})" for _, _, node, _ in SOURCES] + \
+LOCK_VECTORS = ["v(vout)", "v(ac)", "v(gn)", "v(gp)"] + [f"v({node})" for _, _, node, _ in SOURCES] + \
     [f"v({control})" for _, _, _, control in SOURCES]
 SAVED = list(dict.fromkeys(RANGE_VECTORS + LOCK_VECTORS + ["v(xsn.cmp)", "v(xsp.cmp)"]))
 
@@ -39,6 +39,10 @@ MINIMUM_GAIN = 0.02
 REACH = 0.1
 MINIMUM_RANGE = 0.05
 SAME_DRAW = 1e-6
+# ac's approach to each switch is timed between these distances from its reference, before the
+# switch closes (it closes near zero once locked)
+APPROACH_FAR = 0.3
+APPROACH_NEAR = 0.1
 TRIP_RESOLUTION = 1e-3
 BIAS_COMPLIANCE = 0.5
 LOG_ERRORS = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
@@ -54,7 +58,7 @@ def note(text):
 
 def figure_names():
     names = [f"used_{source}_{edge}" for source, _, _, _ in SOURCES for edge in EDGES]
-    return names + ["offset_n_mv", "offset_p_mv"]
+    return names + ["offset_n_mv", "offset_p_mv", "on_slope_n_mv_ns", "on_slope_p_mv_ns"]
 
 
 # Source range and lock point
@@ -116,6 +120,23 @@ def single_pulses(t, gate, vout, on_high, first, count, name="the switch"):
     if np.any(counts != 1):
         raise MeasureError(f"{name} closes {counts.tolist()} times in cycles {first} to {first + count}, "
                            "not once each")
+
+
+def approach_slopes(t, ac, vout, first, count):
+    """Gentlest slope of ac towards vss (MN) and towards vout (MP) over the cycles, in V/s."""
+    edges = measure.cycle_edges(first, count)
+    slopes = []
+    for target, distance in (("vss", ac), ("vout", vout - ac)):
+        gentlest = np.inf
+        for begin, end in zip(edges[:-1], edges[1:]):
+            inside = (t >= begin) & (t < end)
+            _, far = measure.transitions(t[inside], distance[inside] - APPROACH_FAR)
+            _, near = measure.transitions(t[inside], distance[inside] - APPROACH_NEAR)
+            if far.size == 0 or near.size == 0 or not near[0] > far[0]:
+                raise MeasureError(f"ac does not approach {target} in cycle {int(round(begin * F0))}")
+            gentlest = min(gentlest, (APPROACH_FAR - APPROACH_NEAR) / (near[0] - far[0]))
+        slopes.append(gentlest)
+    return tuple(slopes)
 
 
 def read_echoes(text, names):
@@ -213,6 +234,22 @@ def measure_edge(folder, tag):
              f"locks at {used:+.3f} (pole {pole:.2f} a cycle)")
         figures[source] = used
     return figures, missing, ends, ranges
+
+
+def measure_slopes(folder, tag):
+    """ac's slope as each switch is about to close, over the last pass's fitted cycles."""
+    names = ("on_slope_n_mv_ns", "on_slope_p_mv_ns")
+    try:
+        record = load(folder / f"{tag}.raw", ["time", "vout", "ac"])
+        count = int(np.floor(record["time"][-1] * F0))
+        if count < FIT_CYCLES:
+            raise MeasureError(f"{tag}: record has {count} whole cycles, fewer than {FIT_CYCLES}")
+        slopes = approach_slopes(record["time"], record["ac"], record["vout"], count - FIT_CYCLES,
+                                 FIT_CYCLES)
+    except (MeasureError, rawfile.RawError, OSError) as error:
+        return {}, {name: str(error) for name in names}
+    note(f"{tag}: ac approaches vss at {slopes[0] * 1e-6:.1f} mV/ns and vout at {slopes[1] * 1e-6:.1f} mV/ns")
+    return {name: slope * 1e-6 for name, slope in zip(names, slopes)}, {}
 
 
 def measure_offsets(log):
@@ -373,6 +410,7 @@ def main():
     missing = {}
     for edge, case in EDGES.items():
         names = {source: f"used_{source}_{edge}" for source, _, _, _ in SOURCES}
+        tag = edge
         try:
             found, lost, ends, ranges = measure_edge(folder, edge)
 
@@ -400,6 +438,10 @@ def main():
             lost = {source: error for source in names}
         figures.update({names[source]: value for source, value in found.items()})
         missing.update({names[source]: str(error) for source, error in lost.items()})
+        if edge == "steep":
+            found, lost = measure_slopes(folder, tag)
+            figures.update(found)
+            missing.update(lost)
 
     found, lost = measure_offsets(log)
     figures.update(found)

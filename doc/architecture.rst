@@ -185,7 +185,9 @@ this control can follow, and the tank overshoots the set point by up to about 6 
 microseconds; the set point therefore rises over 10 us.
 
 In the whole-circuit bench the load is switched in when ``ready`` rises. The amplitude then
-holds at 1.7 V for 12 us, ramps to 1.5 V, holds 9 us, ramps to 1.2 V and holds 9 us. A ramp
+holds at 1.7 V for 15 us, ramps to 1.5 V, holds 7.5 us, ramps to 1.2 V and holds 8 us. The first
+hold is the longest because the tank's control and the doubler's loops take about 10 us at
+typical to settle from the load step; each later window opens about 3 us into its hold. A ramp
 runs at 80 % of the rate at which the load alone can pull the doubler down through Cs and two
 Co at 1.2 V, so both diodes keep conducting every cycle: 14 mV/us at 2 kohm, 57 mV/us at
 500 ohm and 143 mV/us at 200 ohm.

@@ -90,7 +90,9 @@ column names the test or run that covers it; where that test is not built yet, i
      - Measured 154 mV/ns on an ideal doubler with this link. The turn-on delay is cut to the
        comparator at large overdrive plus the driver (about 3 ns at tt), and the turn-on
        range runs from about -0.2 to +0.8 V.
-     - Trim rows at the steepest slope (1.7 V, 200 ohm).
+     - Trim rows at the steepest slope (1.7 V, 200 ohm); rows ``trim_on_slope_n`` and
+       ``trim_on_slope_p`` hold the trim bench's approach to each switch at 130 mV/ns or more
+       (147 mV/ns at tt, trim bench, schematic).
    * - R2
      - vok can rise before vl is up, so the sequencer's flip-flops leave reset unpowered.
      - breaks start-up

@@ -52,11 +52,11 @@ class Doubler(unittest.TestCase):
         for name, (value, tolerance) in expected.items():
             self.assertAlmostEqual(figures[name], value, delta=tolerance, msg=name)
 
-    def test_record_without_last_hold_fails(self):
+    def test_record_without_last_hold_lacks_its_figures(self):
         print("doubler: a record that stops before the 1.2 V hold settles")
         records.write_raw(self.folder / "doubler.raw", records.doubler_record(end_cycle=350.0))
         code, figures, log = run(self.folder)
-        self.assertNotEqual(code, 0)
+        self.assertEqual(code, 0, log)
         self.assertIn("pce15_pct", figures)
         for name in ("pce12_pct", "vout12_v", "vcr12", "amp12_v"):
             self.assertNotIn(name, figures)

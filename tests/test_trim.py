@@ -110,6 +110,39 @@ class Lock(unittest.TestCase):
             trim.lock_point(broken)
 
 
+class Slopes(unittest.TestCase):
+    """ac falls to vss and rises to vout on straight edges of known slope in each cycle."""
+
+    vout = 3.05
+
+    def record(self, falls, rises):
+        t = records.irregular_time(len(falls) * PERIOD, 0.05e-9, 0.5e-9, seed=5)
+        ac = np.full_like(t, self.vout / 2)
+        for k, (fall, rise) in enumerate(zip(falls, rises)):
+            begin = k * PERIOD
+            down = (t >= begin + 10e-9) & (t < begin + 80e-9)
+            ac[down] = np.maximum(self.vout / 2 - fall * (t[down] - begin - 10e-9), -0.2)
+            up = (t >= begin + 80e-9) & (t < begin + PERIOD)
+            ac[up] = np.minimum(-0.2 + rise * (t[up] - begin - 80e-9), self.vout + 0.2)
+        return t, ac, np.full_like(t, self.vout)
+
+    def test_gentlest_of_each_side_in_either_order(self):
+        print("slopes: known approach slopes")
+        for order in (slice(None), slice(None, None, -1)):
+            falls = np.array([150e6, 120e6, 180e6, 150e6])[order]
+            rises = np.array([90e6, 100e6, 60e6, 110e6])[order]
+            t, ac, vout = self.record(falls, rises)
+            n, p = trim.approach_slopes(t, ac, vout, 0, 4)
+            self.assertAlmostEqual(n / 120e6, 1, delta=0.01)
+            self.assertAlmostEqual(p / 60e6, 1, delta=0.01)
+
+    def test_missing_approach_fails(self):
+        t, ac, vout = self.record([150e6] * 4, [90e6] * 4)
+        ac[(t > 2 * PERIOD) & (t < 3 * PERIOD)] = self.vout / 2
+        with self.assertRaises(MeasureError):
+            trim.approach_slopes(t, ac, vout, 0, 4)
+
+
 class Pulses(unittest.TestCase):
     def gate(self, ons, offs, cycles=8):
         t = records.irregular_time(cycles * PERIOD, 0.05e-9, 0.5e-9, seed=4)
