@@ -55,10 +55,9 @@ Rtarget target 0 1Meg
 
 .control
 set num_threads=1
-* ngspice cuts the truncation tolerance to 1 when a circuit has XSPICE devices (the
-* sequencer's bridges); 7 is its own default and that of every other bench here, and halves
-* the steps
-set xtrtol=7
+* ngspice holds the truncation tolerance at 1 here because the sequencer's bridges are XSPICE
+* devices. set xtrtol=7 halved the steps, but vout then wandered by 10 mV over 2 us and no
+* window opened at typical into 500 ohm.
 save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(since)
 stop when v(since) > $&tend
 * steps of at most 2 ns: 0.5 ns gave the same gate edges within 0.1 ns on the first 20 us,
@@ -79,6 +78,6 @@ set filetype=binary
 write doubler.raw ac iac vout iload tank gn gp ready act acq target
 let tstop = time[length(time)-1]*1e6
 echo "sim_end_us = $&tstop"
-rusage cputime
+rusage totaltime
 .endc
 .end

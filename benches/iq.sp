@@ -38,9 +38,6 @@ Cs tank ac 47n
 
 .control
 set num_threads=1
-* ngspice cuts the truncation tolerance to 1 when a circuit has XSPICE devices (the
-* sequencer's bridges); 7 is its own default and that of every other bench here
-set xtrtol=7
 save i(vctl)
 tran 1n 20u
 meas tran ictl avg i(vctl) from=18.525u to=20u

@@ -185,9 +185,29 @@ this control can follow, and the tank overshoots the set point by up to about 6 
 microseconds; the set point therefore rises over 10 us.
 
 In the whole-circuit bench the load is switched in when ``ready`` rises. The amplitude then
-holds at 1.7 V for 15 us, ramps to 1.5 V, holds 7.5 us, ramps to 1.2 V and holds 8 us. The first
-hold is the longest because the tank's control and the doubler's loops take about 10 us at
-typical to settle from the load step; each later window opens about 3 us into its hold. A ramp
-runs at 80 % of the rate at which the load alone can pull the doubler down through Cs and two
-Co at 1.2 V, so both diodes keep conducting every cycle: 14 mV/us at 2 kohm, 57 mV/us at
-500 ohm and 143 mV/us at 200 ohm.
+holds at 1.7 V for 15 us, ramps to 1.5 V, holds, ramps to 1.2 V and holds. The first hold is the
+longest because the tank's control and the doubler's loops take about 10 us at typical to
+settle from the load step (the 1.7 V window opened 9.6 us after Ready at 200 ohm and 10.2 us
+at 500 ohm in the typical runs of the schematic). Each later window opens about 3 us into its
+hold and lasts 3 us. The rows take the 1.5 V window at 500 ohm and 2 kohm and the 1.2 V window
+at 500 ohm, so those holds last 7.5 and 8 us; the others last 3 us and only cover the amplitude
+range of the turn-off rows. A ramp is an exponential at 80 % of the rate at which the load
+(about 2A/rl) can pull Cs and two Co down, so both diodes keep conducting every cycle: a time
+constant of 84 us at 2 kohm (3 mV a cycle at 1.7 V), 21 us at 500 ohm and 8.4 us at 200 ohm.
+
+Simulation time
+---------------
+
+A whole-circuit run is 567 BSIM4 transistors and the sequencer in co-simulation. Once the
+doubler is active, the switching edges (comparators, sample pulses, gates) take most of the
+steps. Three settings set the CPU time, each compared on the first 20 us of the typical run:
+
+- KLU in place of ngspice's default Sparse solver: the same sequence times and gate edges in
+  two thirds of the CPU time. The trim bench keeps Sparse, whose sweeps' operating points KLU
+  failed to find.
+- A 2 ns cap on the step (0.5 ns before): gate edges within 0.1 ns, 0.88 of the CPU time.
+- ``set xtrtol=7``: ngspice cuts the truncation tolerance to 1 whenever a circuit has XSPICE
+  devices; 7 is its default for every other bench here. Half the steps, 0.82 of the CPU time,
+  and gate edges within 4 ns during ACQUIRE, while the loops are still moving.
+
+CPU_TIME_RECORD

@@ -145,11 +145,19 @@ Run time
 - **CI over its time limit.** The whole-circuit bench at 0.5 ns steps with ngspice's default
   Sparse solver took 70 minutes of CPU at typical into 500 ohm (74 us), and nine of them with the
   trim samples ran past the two hours that CI allows. About 750 steps a cycle go to the
-  switching edges once the doubler is active. The bench now uses KLU and a 2 ns cap on the step
-  (0.46 of the CPU time on the first 20 us, with the same sequence times and gate edges), and
-  its holds are cut to what the windows need (15, 7.5 and 8 us).
+  switching edges once the doubler is active, and ngspice had silently cut the truncation
+  tolerance to 1 because the sequencer's bridges are XSPICE devices. The bench now uses KLU, a
+  2 ns cap on the step and ``set xtrtol=7``, ramps exponentially at the load's own rate, and
+  holds only as long as its rows' windows need.
 - **Device bypass moved the samples.** With ``.option bypass=1`` as well, the turn-on sample
   bench found the held sample of one sign over every step, and the controller current read
   135 uA instead of 97 uA. Bypass is off.
 - **KLU and the trim sweeps.** With KLU the trim bench's operating points failed gmin and
   source stepping and fell back to slow transient ones. The trim bench keeps Sparse.
+
+Build
+-----
+
+- **make built only the sequencer.** The sequencer's make rules are included ahead of ``all``,
+  so a bare ``make`` took ``seq`` as its goal and never ran the doubler or its plot. The Makefile
+  names ``all`` as its default goal.
