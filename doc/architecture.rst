@@ -200,14 +200,22 @@ Simulation time
 
 A whole-circuit run is 567 BSIM4 transistors and the sequencer in co-simulation. Once the
 doubler is active, the switching edges (comparators, sample pulses, gates) take most of the
-steps. Three settings set the CPU time, each compared on the first 20 us of the typical run:
+steps, about 750 a cycle. Three settings were compared on the first 20 us of the typical run:
 
 - KLU in place of ngspice's default Sparse solver: the same sequence times and gate edges in
-  two thirds of the CPU time. The trim bench keeps Sparse, whose sweeps' operating points KLU
+  two thirds of the CPU time. The whole-circuit bench and the loop, turn-on sample, current and
+  passive benches use it. The trim bench keeps Sparse, whose sweeps' operating points KLU
   failed to find.
 - A 2 ns cap on the step (0.5 ns before): gate edges within 0.1 ns, 0.88 of the CPU time.
-- ``set xtrtol=7``: ngspice cuts the truncation tolerance to 1 whenever a circuit has XSPICE
-  devices; 7 is its default for every other bench here. Half the steps, 0.82 of the CPU time,
-  and gate edges within 4 ns during ACQUIRE, while the loops are still moving.
+- ``set xtrtol=7``: ngspice holds the truncation tolerance at 1 whenever a circuit has XSPICE
+  devices, as here; 7 halved the steps and took 0.82 of the CPU time, but over a whole run vout
+  wandered by about 10 mV every 2 us and no window opened at typical into 500 ohm. The bench
+  keeps the tolerance at 1.
 
-CPU_TIME_RECORD
+Moving from 0.5 ns to 2 ns steps also moved the worst turn-off error of the typical run into
+500 ohm, from 2.75 to 3.35 ns for MP and from 0.71 to 1.59 ns for MN (schematic, the holds of
+the time); the figures carry that much numerical spread.
+
+CPU time recorded: the typical run into 500 ohm (66 us, 298,215 steps) took 40 minutes of one
+core, and into 2 kohm (83 us) 50 minutes, in the CI run of ``.ci/run`` on a clean clone on 8
+cores, whose whole took 75 minutes (4,498 s).

@@ -146,9 +146,12 @@ Run time
   Sparse solver took 70 minutes of CPU at typical into 500 ohm (74 us), and nine of them with the
   trim samples ran past the two hours that CI allows. About 750 steps a cycle go to the
   switching edges once the doubler is active, and ngspice had silently cut the truncation
-  tolerance to 1 because the sequencer's bridges are XSPICE devices. The bench now uses KLU, a
-  2 ns cap on the step and ``set xtrtol=7``, ramps exponentially at the load's own rate, and
-  holds only as long as its rows' windows need.
+  tolerance to 1 because the sequencer's bridges are XSPICE devices. The bench now uses KLU and
+  a 2 ns cap on the step, ramps exponentially at the load's own rate, and holds only as long as
+  its rows' windows need.
+- **Windows lost to a coarse tolerance.** With ``set xtrtol=7`` vout wandered by about 10 mV
+  every 2 us once loaded, and no window opened at typical into 500 ohm, so doubling_typ had no
+  figure. The truncation tolerance stays at ngspice's 1 for this circuit.
 - **Device bypass moved the samples.** With ``.option bypass=1`` as well, the turn-on sample
   bench found the held sample of one sign over every step, and the controller current read
   135 uA instead of 97 uA. Bypass is off.

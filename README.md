@@ -37,7 +37,24 @@ failed is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic, in one CI run of ``.ci/run`` (``signoff run
+signoff/cocdoubler.toml``, 75 minutes on 8 cores). That run ended SIGNOFF FAIL because its pending
+list did not yet name its misses; every miss is now listed, with its best figure, in
+``signoff/pending``. No block is drawn yet.
+
+| Row | Limit | tt | ff_hot | ss_cold |
+|---|---|---|---|---|
+| doubling_typ, vout at 1.5 V into 500 ohm | at least 2.1 V | no 1.5 V window (open) | 2.81 V | no sequence (open) |
+| pce17 into 500 ohm | at least 80 % | 90.1 % | 88.5 % | no sequence (open) |
+| ready, 200 ohm to 2 kohm | at most 30 us | 28.1 us | 24.9 us | no sequence (open) |
+| toff_n, worst of 200, 500, 2000 ohm | at most 3 ns | 6.23 ns (open) | 0.88 ns | open |
+| toff_p, worst of 200, 500, 2000 ohm | at most 3 ns | 4.54 ns (open) | 4.17 ns (open) | open |
+| loop_pole_typ | at most 0.8 | 0.844 (open) | | |
+| iq at 3.3 V | at most 300 uA | met (signoff sim 96.8 uA) | | |
+
+The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
+sequencer's bench are in that run's spec table (``build/signoff/cocdoubler/spec/table.md`` after
+``make check``).
 
 ## Layout of the repository
 
