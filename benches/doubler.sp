@@ -10,19 +10,17 @@ cocdoubler whole-circuit bench
 .include ../cells/cocdoubler.spice
 .include link.inc
 
-* holds in us after Ready: at 1.7 V the tank and the loops settle from the load step in about
-* 10 us at typical; each later window opens about 3 us into its hold and lasts 3 us. The rows
-* take the 1.5 V window at 500 ohm and 2 kohm and the 1.2 V window at 500 ohm alone, so the
-* other holds only cover the turn-off rows' amplitude range.
-.param hold1=15
-.param hold15={rl == 200 ? 3 : 7.5}
-.param hold12={rl == 500 ? 8 : 3}
+* Each hold that a row reads a window from lasts until vout has settled by the window's rule,
+* then for 30 cycles more (a 20-cycle window and ten spare starts), or until its limit; the others
+* last a fixed time. The rows take the 1.7 V window at every load (the lock point of the turn-off
+* rows) and the 1.5 V window at 500 ohm and 2 kohm.
+.param f0=6.78e6
+.param settle_us={3/f0*1e6} window_us={30/f0*1e6}
+.param limit17=20 limit15={rl == 200 ? 3 : 16} limit12=3
+.param window15={rl == 200 ? 0 : 1}
 * ramps: the amplitude falls at 80 % of the rate at which the load, 2 A/rl, can pull Cs and two
 * Co down (second review case R3), an exponential with this time constant in us
 .param tau={rl*(47e-9 + 2*10e-9)/(0.8*2)*1e6}
-.param ramp1={tau*ln(1.7/1.5)} ramp2={tau*ln(1.5/1.2)}
-.param t15={hold1+ramp1} t15end={t15+hold15} t12={t15end+ramp2} tend={t12+hold12}
-.csparam tend={tend}
 
 * device under test
 XDUT ac vout 0 ready cocdoubler
@@ -39,30 +37,96 @@ Sload vout lsw loaded 0 loadsw
 Vload lsw lrl 0
 RL lrl 0 {rl}
 
-* Ready latch and time since Ready in us
+* Ready latch
 Bseen 0 loaded i=1e-3*(v(ready) > max(0.5*v(vout), 0.8) ? 1 : 0)*(1.05-v(loaded))
 Cseen loaded 0 1p
 Rseen loaded 0 1e12
-Bclock 0 since i=1e-6*(v(loaded) > 0.5 ? 1 : 0)
-Cclock since 0 1p
-Rclock since 0 1e12
+
+* mean of vout over each whole cycle, held through the next one
+Vtake take 0 pulse(0 1 {1/f0-4n} 0.5n 0.5n 1n {1/f0})
+Vclear clear 0 pulse(0 1 {1/f0-2n} 0.5n 0.5n 1n {1/f0})
+Bsum 0 vsum i={1e-12*f0}*v(vout)
+Csum vsum 0 1p
+Ssum vsum 0 clear 0 swbench
+Bcopy vcopy 0 v=v(vsum)
+Shold vcopy vmean take 0 swbench
+Chold vmean 0 1p
+.model swbench sw vt=0.5 vh=0.1 ron=10 roff=1e12
+
+* quiet while the cycle mean is within 4 mV of its values 3, 6 and 9 cycles before (the window's
+* rule allows a spread of 5 mV over 10 cycles); each delay line is matched at both ends
+Bline vline 0 v=v(vmean)
+Rline3 vline in3 50
+Tline3 in3 0 out3 0 z0=50 td={3/f0}
+Rend3 out3 0 50
+Rline6 vline in6 50
+Tline6 in6 0 out6 0 z0=50 td={6/f0}
+Rend6 out6 0 50
+Rline9 vline in9 50
+Tline9 in9 0 out9 0 z0=50 td={9/f0}
+Rend9 out9 0 50
+Bquiet quiet 0 v=max(max(abs(v(vmean)-2*v(out3)), abs(v(vmean)-2*v(out6))), abs(v(vmean)-2*v(out9))) < 4m ? 1 : 0
+
+* hold timers in us: time at each level after Ready, quiet time there, and time since it settled
+* The quiet timers are not cleared while the mean is being taken, when vmean moves.
+Bat17 at17 0 v=(v(loaded) > 0.5) && (v(done17) < 0.5) ? 1 : 0
+Bat15 at15 0 v=(v(done17) > 0.5) && (v(done15) < 0.5) && (abs(v(target)-1.5) < 1m) ? 1 : 0
+Bat12 at12 0 v=(v(done15) > 0.5) && (abs(v(target)-1.2) < 1m) ? 1 : 0
+Bh17 0 h17 i=1e-6*v(at17)
+Ch17 h17 0 1p
+Rh17 h17 0 1e12
+Bh15 0 h15 i=1e-6*v(at15)
+Ch15 h15 0 1p
+Rh15 h15 0 1e12
+Bh12 0 h12 i=1e-6*v(at12)
+Ch12 h12 0 1p
+Rh12 h12 0 1e12
+Bq17 0 q17 i=(v(at17)*v(quiet) > 0.5) ? 1e-6 : (v(take) < 0.1 ? -1e-3*v(q17) : 0)
+Cq17 q17 0 1p
+Rq17 q17 0 1e12
+Bq15 0 q15 i=(v(at15)*v(quiet) > 0.5) ? 1e-6 : (v(take) < 0.1 ? -1e-3*v(q15) : 0)
+Cq15 q15 0 1p
+Rq15 q15 0 1e12
+Bs17 0 s17 i=1e-6*((v(q17) > {settle_us}) || (v(s17) > 1e-3) ? 1 : 0)
+Cs17 s17 0 1p
+Rs17 s17 0 1e12
+Bs15 0 s15 i=1e-6*((v(q15) > {settle_us}) || (v(s15) > 1e-3) ? 1 : 0)
+Cs15 s15 0 1p
+Rs15 s15 0 1e12
+
+* end of each hold, latched
+Bdone17 0 done17 i=1e-3*((v(s17) > {window_us}) || (v(h17) > {limit17}) ? 1 : 0)*(1.05-v(done17))
+Cdone17 done17 0 1p
+Rdone17 done17 0 1e12
+Bdone15 0 done15 i=1e-3*((({window15} > 0.5) && (v(s15) > {window_us})) || (v(h15) > {limit15}) ? 1 : 0)*(1.05-v(done15))
+Cdone15 done15 0 1p
+Rdone15 done15 0 1e12
+
+* time since each ramp began, in us
+Br15 0 r15 i=1e-6*(v(done17) > 0.5 ? 1 : 0)
+Cr15 r15 0 1p
+Rr15 r15 0 1e12
+Br12 0 r12 i=1e-6*(v(done15) > 0.5 ? 1 : 0)
+Cr12 r12 0 1p
+Rr12 r12 0 1e12
+
+* end of the run: the last hold is over, or Ready has not come by 60 us
+Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 60u) && (v(loaded) < 0.5)) ? 1 : 0
 
 * amplitude schedule, after a 10 us soft start
-* The first term falls from 1.7 V to 1.5 V from hold1 on; the second stays above it until
-* t15end and then falls from 1.5 V to 1.2 V.
-Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-max(v(since)-{hold1}, 0)/{tau})), max(1.2, 1.5*exp(({t15end}-v(since))/{tau})))
+Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-v(r15)/{tau})), v(done15) > 0.5 ? max(1.2, 1.5*exp(-v(r12)/{tau})) : 2)
 Rtarget target 0 1Meg
 
 .control
 set num_threads=1
 * ngspice holds the truncation tolerance at 1 here because the sequencer's bridges are XSPICE
-* devices. set xtrtol=7 halved the steps, but vout then wandered by 10 mV over 2 us and no
-* window opened at typical into 500 ohm.
-save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(since)
-stop when v(since) > $&tend
+* devices, and the loops' held samples need it: with set xtrtol=7 or 3 vout wandered by up to
+* 20 mV a cycle at 1.7 V and no 1.7 V window opened at typical into 500 ohm.
+save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(finish)
+stop when v(finish) > 0.5
 * steps of at most 2 ns: 0.5 ns gave the same gate edges within 0.1 ns on the first 20 us,
 * for 1.2 times the CPU time
-tran 0.5n 150u 0 2n
+tran 0.5n 200u 0 2n
 let ac = v(ac)
 let iac = i(viac)
 let vout = v(vout)

@@ -2,9 +2,9 @@
 
 * The transmitter is a series-resonant coil coupled to the receive tank. Its drive is set
 * by a controller that holds the tank's half peak-to-peak voltage at v(target).
-.subckt link tank target
+.subckt link tank target kp=4 ki=2e6 gain=0.3
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
-.param ctune={1/(w0*w0*l2)} rp={30*w0*l2} kp=4 ki=2e6
+.param ctune={1/(w0*w0*l2)} rp={30*w0*l2}
 
 * transmitter
 Vph ph 0 sin(0 1 {f0})
@@ -20,13 +20,15 @@ C2 tank 0 {ctune-cpin}
 Rp tank 0 {rp}
 
 * peak and trough of each whole cycle, held through the next one
-* Each tracker is reset just after its value is taken, at every cycle boundary.
+* Each tracker is reset just after its value is taken, at every cycle boundary. A tracker of
+* 0.1 S with a 0.5 mV knee overshoots a peak by about 1 mV; a 2 mV knee at 35 mA overshot it
+* by 1 to 2 %, and the tank then sat that much below its set point.
 Vtake take 0 pulse(0 1 {1/f0-4n} 0.5n 0.5n 1n {1/f0})
 Vclear clear 0 pulse(0 1 {1/f0-2n} 0.5n 0.5n 1n {1/f0})
-Bpos 0 pkp i=0.05*ln(1+exp((v(tank)-v(pkp))/0.002))
+Bpos 0 pkp i=5e-5*ln(1+exp((v(tank)-v(pkp))/0.5m))
 Cpos pkp 0 10p
 Spos pkp 0 clear 0 swreset
-Bneg 0 pkn i=0.05*ln(1+exp((-v(tank)-v(pkn))/0.002))
+Bneg 0 pkn i=5e-5*ln(1+exp((-v(tank)-v(pkn))/0.5m))
 Cneg pkn 0 10p
 Sneg pkn 0 clear 0 swreset
 Shp pkp hp take 0 swtake
@@ -37,10 +39,11 @@ Chn hn 0 1p
 .model swtake sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Bamp amp 0 v=(v(hp)+v(hn))/2
 
-* PI control on the logarithm of the drive, so the loop gain does not move with the load
+* PI control on the logarithm of the drive, so the loop gain does not move with the load, and
+* a drive in proportion to the set point, so an amplitude ramp needs no integration
 Berr err 0 v=(v(target)-v(amp))/max(v(target), 0.2)*u(time-1n)
 Bint 0 lnd i=1e-9*{ki}*v(err)
 Cint lnd 0 1n
 Rint lnd 0 1e12
-Bdrive drive 0 v=exp(min(max(v(lnd)+{kp}*v(err), -6), 4))
+Bdrive drive 0 v={gain}*v(target)*exp(min(max(v(lnd)+{kp}*v(err), -6), 4))
 .ends link

@@ -179,21 +179,33 @@ Benches and the receive link
 The benches drive the doubler through ``benches/link.inc``: a series-resonant transmitter
 coupled (k = 0.2) to the receive tank (L2 = 1 uH, C2 tuned with 4 pF of pin capacitance, Q of
 30). A controller in the bench holds the tank's half peak-to-peak voltage, measured over each
-whole cycle, at a set point by adjusting the logarithm of the transmitter's drive, so the loop
-gain does not move with the load. While Co charges at start-up the load falls away faster than
-this control can follow, and the tank overshoots the set point by up to about 6 % for a few
-microseconds; the set point therefore rises over 10 us.
+whole cycle, at a set point. The transmitter's drive is the set point times a gain, times the
+exponential of a PI control on the relative error, so an amplitude ramp needs no integration
+and the loop gain does not move with the load. While Co charges at start-up the load falls
+away faster than this control can follow, so the set point rises over 10 us.
 
-In the whole-circuit bench the load is switched in when ``ready`` rises. The amplitude then
-holds at 1.7 V for 15 us, ramps to 1.5 V, holds, ramps to 1.2 V and holds. The first hold is the
-longest because the tank's control and the doubler's loops take about 10 us at typical to
-settle from the load step (the 1.7 V window opened 9.6 us after Ready at 200 ohm and 10.2 us
-at 500 ohm in the typical runs of the schematic). Each later window opens about 3 us into its
-hold and lasts 3 us. The rows take the 1.5 V window at 500 ohm and 2 kohm and the 1.2 V window
-at 500 ohm, so those holds last 7.5 and 8 us; the others last 3 us and only cover the amplitude
-range of the turn-off rows. A ramp is an exponential at 80 % of the rate at which the load
-(about 2A/rl) can pull Cs and two Co down, so both diodes keep conducting every cycle: a time
-constant of 84 us at 2 kohm (3 mV a cycle at 1.7 V), 21 us at 500 ohm and 8.4 us at 200 ohm.
+The peak and trough trackers have a 0.1 S slope with a 0.5 mV knee. Their first form (35 mA
+at a 2 mV knee) overshot each peak by 1 to 2 %, and the tank then sat that much below its set
+point (1.477 V at a set point of 1.5 V in the typical run into 500 ohm).
+
+Once the doubler is loaded it is a slow plant for this control. The tank is clamped to about
+half of vout, and vout follows a change of drive with a time constant of 3 to 6 us (200 ohm to
+2 kohm), set by Co, Cs and the load rather than by the link. A fixed hold therefore either
+wastes time or ends before vout has settled. In the whole-circuit bench the load is switched
+in when ``ready`` rises, and the amplitude then holds at 1.7 V, ramps to 1.5 V, holds, ramps to
+1.2 V and holds. A hold whose window a row reads (1.7 V at every load, the turn-off rows' lock
+point, and 1.5 V at 500 ohm and 2 kohm) ends 30 cycles after the bench has seen vout settle,
+which leaves a 20-cycle window and ten spare starts. The bench sees vout settle when each cycle
+mean stays within 4 mV of the means 3, 6 and 9 cycles before it for three cycles, which is
+stricter than the window's own rule (5 mV over 10 cycles). Three matched transmission lines
+delay the held cycle mean. A hold also ends at its limit (20 us at 1.7 V, 16 us at 1.5 V) and
+the run stops if Ready has not risen by 60 us, so a doubler that never settles still ends and
+fails its rows for want of a window. The other holds last 3 us and only cover the amplitude
+range of the turn-off rows.
+
+A ramp is an exponential at 80 % of the rate at which the load (about 2A/rl) can pull Cs and two
+Co down, so both diodes keep conducting every cycle: a time constant of 84 us at 2 kohm (3 mV a
+cycle at 1.7 V), 21 us at 500 ohm and 8.4 us at 200 ohm.
 
 Simulation time
 ---------------
@@ -216,6 +228,61 @@ Moving from 0.5 ns to 2 ns steps also moved the worst turn-off error of the typi
 500 ohm, from 2.75 to 3.35 ns for MP and from 0.71 to 1.59 ns for MN (schematic, the holds of
 the time); the figures carry that much numerical spread.
 
-CPU time recorded: the typical run into 500 ohm (66 us, 298,215 steps) took 40 minutes of one
-core, and into 2 kohm (83 us) 50 minutes, in the CI run of ``.ci/run`` on a clean clone on 8
-cores, whose whole took 75 minutes (4,498 s).
+With the adaptive holds and the corrected receive link, the tolerances were compared again on
+the first 25 us of the typical run into 500 ohm (the last 10 us of it switching, up to five
+runs side by side), with ngspice's ``rusage``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - CPU time
+     - Accepted and rejected steps
+     - Gate edges at 23 to 25 us against the bench's setting
+   * - bench (truncation tolerance 1, Trap, KLU)
+     - 1,095 to 1,171 s
+     - 82,168 and 31,011
+     -
+   * - ``set xtrtol=2``
+     - 975 s
+     - 61,565 and 22,227
+     - up to 1.8 ns (MN), 2.7 ns (MP)
+   * - ``set xtrtol=3``
+     - 791 s
+     - 50,167 and 17,038
+     - up to 3.3 ns
+   * - ``option reltol=2e-3``
+     - 958 s
+     - 61,561 and 22,269
+     - up to 1.6 ns (MN), 2.9 ns (MP)
+   * - ``option abstol=1e-10 vntol=1e-5``
+     - 1,158 s
+     - 82,080 and 30,900
+     - 0.07 ns
+   * - ``option method=gear``
+     - 1,328 s
+     - 113,175 and 44,070
+     -
+   * - bench without its three delay lines
+     - 1,123 s
+     -
+     -
+
+Of the time, 75 % is device evaluation (567 BSIM4 transistors) and 12 % factoring; a step takes
+3.7 Newton iterations. Over whole typical runs into 500 ohm, ``xtrtol=7`` took 36 minutes
+(65.9 us) but opened no 1.7 V window (106 of 135 candidates rejected for drift), and moved the
+turn-off error of MN from 1.70 to 2.86 ns; ``xtrtol=3`` took 48 minutes (73.4 us) and opened no
+window at all: vout wandered by 20 mV from cycle to cycle at 1.7 V, where the bench's tolerance
+holds it within 1 mV. The loops' held samples need the tight tolerance, so it stays at 1.
+
+CPU time recorded, schematic, ``signoff sim`` of the doubler bench at typical on this project's
+8-core machine: with three doubler runs side by side, the run into 200 ohm (53.2 us) took 74
+minutes and the run into 500 ohm (64.9 us) 89.5 minutes; the run into 2 kohm had not finished
+when the bench's 90 minutes ran out. In a second set, with up to four other runs beside them,
+neither the run into 500 ohm nor the one into 2 kohm finished within 90 minutes. The first
+hold ends about 15 us after Ready at 500 ohm, and the run into 2 kohm needs about 90 us, of
+which 29 us are its two ramps. The earlier bench of fixed holds took 40 minutes into 500 ohm
+(66 us) and 50 minutes into 2 kohm (83 us) in its CI run of ``.ci/run`` on a clean clone, whose
+whole took 75 minutes; on the first 25 us that bench takes 0.86 of the present bench's CPU
+time, so most of the difference lies in the machine's speed on the day. The whole-circuit runs
+do not yet fit the 90 minutes that CI allows them; this is open in ``signoff/pending``.

@@ -103,3 +103,24 @@ column names the test or run that covers it; where that test is not built yet, i
      - breaks toff at 2 kohm
      - The bench ramps at 80 % of the load's charge over Cs + 2 Co, taken at 1.2 V.
      - ``doubler`` bench at 2 kohm; toff rows.
+
+A reading of the first whole-circuit runs found the case below; its fix is in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix taken
+     - Test or run
+   * - L6
+     - Typical, 500 ohm: the 1.5 V window did not open in its 7.5 us hold. The tank sat 1 to 2 %
+       below its set point and crept back, and vout followed by 10 to 15 mV.
+     - no figure for doubling_typ, pce15 or vcr
+     - Peak trackers that overshoot by about 1 mV, a drive in proportion to the set point, and
+       holds that end 30 cycles after the bench sees vout settle, with a limit. Each window's
+       opening time is printed in the doubler post script's log.
+     - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
+

@@ -91,6 +91,16 @@ Benches and measurements
 - **Amplitude control.** A peak detector with a 20 us droop hid amplitude drops, and a linear PI
   control with high gain oscillated at light load. The bench now takes each whole cycle's peak
   and trough and controls the logarithm of the drive.
+- **Windows that never opened.** At typical into 500 ohm the 1.5 V window did not open in its
+  7.5 us hold, so doubling_typ had no figure. Three causes were found in the bench. The peak
+  trackers overshot each peak, so the tank sat 1 to 2 % below the set point. The PI control,
+  with no feed-forward, undershot after each ramp and then rang with a period of about 4 us.
+  The holds were fixed, while vout follows the drive with a time constant of 3 to 6 us. The
+  trackers now overshoot by about 1 mV, the drive is proportional to the set point, and each
+  hold that a row reads ends 30 cycles after the bench sees vout settle, or at its limit.
+  On a bench doubler of two junction diodes, a sweep of the PI gains and a drive lead over
+  each ramp gave no shorter settling, and a cascade that regulated vout under the amplitude
+  loop did not settle within its holds.
 - **Bench latch with no DC path.** The Ready latch and its timer had only capacitors, so the
   operating point failed and ngspice went on from a transient one.
 - **pwl() in a B source.** ngspice accepts only literal points there; the amplitude schedule is
@@ -152,6 +162,15 @@ Run time
 - **Windows lost to a coarse tolerance.** With ``set xtrtol=7`` vout wandered by about 10 mV
   every 2 us once loaded, and no window opened at typical into 500 ohm, so doubling_typ had no
   figure. The truncation tolerance stays at ngspice's 1 for this circuit.
+- **Whole-circuit runs over the bench's 90 minutes.** With holds that wait for vout to settle,
+  the typical run into 500 ohm needs 65 us and the run into 2 kohm about 90 us, 29 us of it in
+  the two ramps that the load's own rate sets. On this machine the run into 500 ohm took 89.5
+  minutes of CPU once and did not finish within 90 minutes a second time; the run into 2 kohm
+  finished in neither. Looser tolerances were tried again with the corrected link
+  (``xtrtol`` 2, 3 and 7, ``reltol`` 2e-3, ``abstol`` with ``vntol``, Gear): each that saved
+  time moved the gate edges by 1.6 to 3.3 ns, and over whole runs ``xtrtol`` 3 and 7 let vout
+  wander by up to 20 mV a cycle, so no window opened. Not fixed yet: the runs stand in
+  ``signoff/pending`` with the figures that finished.
 - **Device bypass moved the samples.** With ``.option bypass=1`` as well, the turn-on sample
   bench found the held sample of one sign over every step, and the controller current read
   135 uA instead of 97 uA. Bypass is off.
