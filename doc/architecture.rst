@@ -284,5 +284,7 @@ hold ends about 15 us after Ready at 500 ohm, and the run into 2 kohm needs abou
 which 29 us are its two ramps. The earlier bench of fixed holds took 40 minutes into 500 ohm
 (66 us) and 50 minutes into 2 kohm (83 us) in its CI run of ``.ci/run`` on a clean clone, whose
 whole took 75 minutes; on the first 25 us that bench takes 0.86 of the present bench's CPU
-time, so most of the difference lies in the machine's speed on the day. The whole-circuit runs
-do not yet fit the 90 minutes that CI allows them; this is open in ``signoff/pending``.
+time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run above into
+500 ohm took 17 ms a step (311,266 steps in 89.5 minutes), so most of the difference lies in
+the machine's speed on the day. At 8 ms a step that run would take about 42 minutes. Until a CI run shows the whole-circuit runs inside the bench's 90
+minutes, this stays open in ``signoff/pending``.

@@ -56,9 +56,9 @@ Since that run the doubler bench ends each hold that a row reads once vout has s
 receive link no longer sits below its set point. `signoff sim signoff/cocdoubler.toml doubler
 --corner tt --schematic` then measured, from the schematic: into 500 ohm, doubling_typ 2.854 V,
 pce17 90.0 %, pce15 89.5 %, vcr 1.918, toff_n 1.70 ns and toff_p 3.59 ns, ready 27.1 us; into
-200 ohm, toff_n 1.29 ns and toff_p 2.34 ns. The run into 500 ohm took 89.5 minutes of CPU and
-the run into 2 kohm did not finish within the bench's 90 minutes, so the whole-circuit runs do
-not yet fit CI's time (open in `signoff/pending`).
+200 ohm, toff_n 1.29 ns and toff_p 2.34 ns. On the machine of the day the run into 500 ohm
+took 89.5 minutes of CPU (17 ms a step, against 8 ms in the CI run above) and the run into
+2 kohm did not finish within the bench's 90 minutes; the run time is open in `signoff/pending`.
 
 The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
 sequencer's bench are in that run's spec table (``build/signoff/cocdoubler/spec/table.md`` after
