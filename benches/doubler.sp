@@ -110,8 +110,9 @@ Br12 0 r12 i=1e-6*(v(done15) > 0.5 ? 1 : 0)
 Cr12 r12 0 1p
 Rr12 r12 0 1e12
 
-* end of the run: the last hold is over, or Ready has not come by 60 us
-Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 60u) && (v(loaded) < 0.5)) ? 1 : 0
+* end of the run: the last hold is over, or Ready has not come by 40 us (its limit is 30 us, so
+* a late Ready still prints its time; a run that never readies frees its core early)
+Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 40u) && (v(loaded) < 0.5)) ? 1 : 0
 
 * amplitude schedule, after a 10 us soft start
 Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-v(r15)/{tau})), v(done15) > 0.5 ? max(1.2, 1.5*exp(-v(r12)/{tau})) : 2)

@@ -189,19 +189,19 @@ at a 2 mV knee) overshot each peak by 1 to 2 %, and the tank then sat that much 
 point (1.477 V at a set point of 1.5 V in the typical run into 500 ohm).
 
 Once the doubler is loaded it is a slow plant for this control. The tank is clamped to about
-half of vout, and vout follows a change of drive with a time constant of 3 to 6 us (200 ohm to
-2 kohm), set by Co, Cs and the load rather than by the link. A fixed hold therefore either
-wastes time or ends before vout has settled. In the whole-circuit bench the load is switched
-in when ``ready`` rises, and the amplitude then holds at 1.7 V, ramps to 1.5 V, holds, ramps to
-1.2 V and holds. A hold whose window a row reads (1.7 V at every load, the turn-off rows' lock
-point, and 1.5 V at 500 ohm and 2 kohm) ends 30 cycles after the bench has seen vout settle,
-which leaves a 20-cycle window and ten spare starts. The bench sees vout settle when each cycle
-mean stays within 4 mV of the means 3, 6 and 9 cycles before it for three cycles, which is
-stricter than the window's own rule (5 mV over 10 cycles). Three matched transmission lines
-delay the held cycle mean. A hold also ends at its limit (20 us at 1.7 V, 16 us at 1.5 V) and
-the run stops if Ready has not risen by 60 us, so a doubler that never settles still ends and
-fails its rows for want of a window. The other holds last 3 us and only cover the amplitude
-range of the turn-off rows.
+half of vout, and vout follows a change of drive with a time constant of 3 to 6 us (200 ohm to 2
+kohm), set by Co, Cs and the load rather than by the link. A fixed hold therefore either wastes
+time or ends before vout has settled. In the whole-circuit bench the load is switched in when
+``ready`` rises, and the amplitude then holds at 1.7 V, ramps to 1.5 V, holds, ramps to 1.2 V
+and holds. A hold whose window a row reads (1.7 V at every load, the turn-off rows' lock point,
+and 1.5 V at 500 ohm and 2 kohm) ends 30 cycles after the bench has seen vout settle, which
+leaves a 20-cycle window and ten spare starts. The bench sees vout settle when each cycle mean
+stays within 4 mV of the means 3, 6 and 9 cycles before it for three cycles, which is stricter
+than the window's own rule (5 mV over 10 cycles). Three matched transmission lines delay the
+held cycle mean. A hold also ends at its limit (20 us at 1.7 V, 16 us at 1.5 V) and the run
+stops if Ready has not risen by 40 us (its limit is 30 us), so a doubler that never settles
+still ends and fails its rows for want of a window. The other holds last 3 us and only cover the
+amplitude range of the turn-off rows.
 
 A ramp is an exponential at 80 % of the rate at which the load (about 2A/rl) can pull Cs and two
 Co down, so both diodes keep conducting every cycle: a time constant of 84 us at 2 kohm (3 mV a
@@ -286,5 +286,8 @@ which 29 us are its two ramps. The earlier bench of fixed holds took 40 minutes 
 whole took 75 minutes; on the first 25 us that bench takes 0.86 of the present bench's CPU
 time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run above into
 500 ohm took 17 ms a step (311,266 steps in 89.5 minutes), so most of the difference lies in
-the machine's speed on the day. At 8 ms a step that run would take about 42 minutes. Until a CI run shows the whole-circuit runs inside the bench's 90
-minutes, this stays open in ``signoff/pending``.
+the machine's speed on the day. At 8 ms a step that run would take about 42 minutes. Until a
+CI run shows the whole-circuit runs inside the bench's 90 minutes, this stays open in
+``signoff/pending``. CI starts eight of the nine doubler runs at once on its eight cores, and
+the ninth when one of them ends, so its time is the shortest of those runs plus the ninth; a
+run that never readies therefore stops at 40 us.
