@@ -11,12 +11,15 @@ cocdoubler whole-circuit bench
 .include link.inc
 
 * Each hold that a row reads a window from lasts until vout has settled by the window's rule,
-* then for 30 cycles more (a 20-cycle window and ten spare starts), or until its limit; the others
-* last a fixed time. The rows take the 1.7 V window at every load (the lock point of the turn-off
-* rows) and the 1.5 V window at 500 ohm and 2 kohm.
+* then for 24 cycles more (a 20-cycle window and four spare starts), or until its limit; the
+* others last a fixed time. In the typical run into 500 ohm the window's rule was met four cycles
+* before this bench's detector settled. The rows take the 1.7 V window at every load (the lock
+* point of the turn-off rows) and the 1.5 V window at 500 ohm and 2 kohm. The short holds (1.5 V
+* into 200 ohm, 1.2 V everywhere) are 1 us, seven cycles at the level: the turn-off rows count
+* every conducting cycle after lock, in the ramps as in the holds.
 .param f0=6.78e6
-.param settle_us={3/f0*1e6} window_us={30/f0*1e6}
-.param limit17=20 limit15={rl == 200 ? 3 : 16} limit12=3
+.param settle_us={3/f0*1e6} window_us={24/f0*1e6}
+.param limit17=20 limit15={rl == 200 ? 1 : 16} limit12=1
 .param window15={rl == 200 ? 0 : 1}
 * ramps: the amplitude falls at 80 % of the rate at which the load, 2 A/rl, can pull Cs and two
 * Co down (second review case R3), an exponential with this time constant in us
@@ -26,7 +29,7 @@ cocdoubler whole-circuit bench
 XDUT ac vout 0 ready cocdoubler
 
 * link, series capacitor and pin current
-Xlink tank target link
+Xlink tank target take clear link
 Cs tank acs 47n
 Viac acs ac 0
 
@@ -42,9 +45,7 @@ Bseen 0 loaded i=1e-3*(v(ready) > max(0.5*v(vout), 0.8) ? 1 : 0)*(1.05-v(loaded)
 Cseen loaded 0 1p
 Rseen loaded 0 1e12
 
-* mean of vout over each whole cycle, held through the next one
-Vtake take 0 pulse(0 1 {1/f0-4n} 0.5n 0.5n 1n {1/f0})
-Vclear clear 0 pulse(0 1 {1/f0-2n} 0.5n 0.5n 1n {1/f0})
+* mean of vout over each whole cycle, held through the next one, on the link's take and clear
 Bsum 0 vsum i={1e-12*f0}*v(vout)
 Csum vsum 0 1p
 Ssum vsum 0 clear 0 swbench
@@ -110,9 +111,9 @@ Br12 0 r12 i=1e-6*(v(done15) > 0.5 ? 1 : 0)
 Cr12 r12 0 1p
 Rr12 r12 0 1e12
 
-* end of the run: the last hold is over, or Ready has not come by 40 us (its limit is 30 us, so
-* a late Ready still prints its time; a run that never readies frees its core early)
-Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 40u) && (v(loaded) < 0.5)) ? 1 : 0
+* end of the run: the last hold is over, or Ready has not come by 31 us (its limit is 30 us; a
+* run that never readies frees its core early)
+Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 31u) && (v(loaded) < 0.5)) ? 1 : 0
 
 * amplitude schedule, after a 10 us soft start
 Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-v(r15)/{tau})), v(done15) > 0.5 ? max(1.2, 1.5*exp(-v(r12)/{tau})) : 2)

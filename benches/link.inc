@@ -1,15 +1,19 @@
 * receive link with amplitude control
 
 * The transmitter is a series-resonant coil coupled to the receive tank. Its drive is set
-* by a controller that holds the tank's half peak-to-peak voltage at v(target).
-.subckt link tank target kp=4 ki=2e6 gain=0.3
+* by a controller that holds the tank's half peak-to-peak voltage at v(target). take and clear
+* are the cycle-boundary pulses of its amplitude detector, for benches that sample each cycle.
+.subckt link tank target take clear kp=3 ki=1e7 gain=3
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
 .param ctune={1/(w0*w0*l2)} rp={30*w0*l2}
 
-* transmitter
+* transmitter: 20 ohm in series, which the receive tank sees through the coupling as
+* (w0*M)^2/Rs, 500 ohm across it at resonance, as the block benches' Rlink. With 1 ohm the
+* transmitter's own resonance (Q 43, 2 us) slowed the amplitude control, and the tank fell 10 %
+* under the set point at the end of a ramp (typical, 500 ohm).
 Vph ph 0 sin(0 1 {f0})
 Btx tx 0 v=v(drive)*v(ph)
-Rs tx t1 1
+Rs tx t1 20
 L1 t1 t2 1u
 C1 t2 0 {ctune}
 K1 L1 L2 0.2
@@ -40,7 +44,10 @@ Chn hn 0 1p
 Bamp amp 0 v=(v(hp)+v(hn))/2
 
 * PI control on the logarithm of the drive, so the loop gain does not move with the load, and
-* a drive in proportion to the set point, so an amplitude ramp needs no integration
+* a drive in proportion to the set point, so an amplitude ramp needs no integration.
+* kp 3 and ki 1e7/s: on a stand-in doubler of ideal diodes into 200 ohm, 500 ohm and 2 kohm,
+* the highest gains that settled vout (5 mV in 10 cycles) after the load step and after each
+* ramp at all three loads; higher ones left a two-cycle limit cycle into 200 ohm.
 Berr err 0 v=(v(target)-v(amp))/max(v(target), 0.2)*u(time-1n)
 Bint 0 lnd i=1e-9*{ki}*v(err)
 Cint lnd 0 1n

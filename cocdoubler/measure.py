@@ -7,7 +7,10 @@ import numpy as np
 F0 = 6.78e6
 CO = 10e-9
 
-LOGIC_FLOOR = 0.25
+# A logic output counts as high above half of vout and above 1 V. While vout is below the 5 V
+# devices' thresholds nothing drives the outputs, and they float at about half of vout: the typical
+# run with a faster receive link read act, acq and ready at 0.2 to 0.4 V, with vout at 0.4 to 0.8 V.
+LOGIC_FLOOR = 1.0
 HOLD_TOLERANCE = 1e-3
 WINDOW_CYCLES = 20
 SETTLE_CYCLES = 10
@@ -33,7 +36,7 @@ def transitions(t, d):
 
 
 def logic_rises(t, y, vout):
-    # Hold the threshold at 0.25 V or more, so that an unpowered controller gives no edge
+    # Hold the threshold at LOGIC_FLOOR or more, so that an unpowered controller gives no edge
     rises, _ = transitions(t, y - np.maximum(vout / 2, LOGIC_FLOOR))
     return rises
 

@@ -178,11 +178,57 @@ Benches and the receive link
 
 The benches drive the doubler through ``benches/link.inc``: a series-resonant transmitter
 coupled (k = 0.2) to the receive tank (L2 = 1 uH, C2 tuned with 4 pF of pin capacitance, Q of
-30). A controller in the bench holds the tank's half peak-to-peak voltage, measured over each
-whole cycle, at a set point. The transmitter's drive is the set point times a gain, times the
-exponential of a PI control on the relative error, so an amplitude ramp needs no integration
-and the loop gain does not move with the load. While Co charges at start-up the load falls
-away faster than this control can follow, so the set point rises over 10 us.
+30). The transmitter has 20 ohm in series, which the tank sees through the coupling as 500 ohm
+across it at resonance, the ``Rlink`` of the loop, trim and turn-on sample benches. A controller
+in the bench holds the tank's half peak-to-peak voltage, measured over each whole cycle, at a
+set point. The transmitter's drive is the set point times a gain, times the exponential of a PI
+control on the relative error, so an amplitude ramp needs no integration and the loop gain does
+not move with the load. While Co charges at start-up the load falls away faster than this
+control can follow, so the set point rises over 10 us.
+
+The transmitter first had 1 ohm in series. Its own resonance (Q 43, a time constant of 2 us)
+then set the control's speed. In the typical run into 500 ohm (schematic, ``signoff sim``), the
+tank's peak fell to 1.33 V after the load step at Ready and came back within 1 % of its set
+point 4.6 us later; at the end of the ramp to 1.5 V it was 10 % under its set point, so the ramp
+ran faster than the load's own rate there, and it took 7 us to come within 1 %. The gains of
+the present link (kp 3, ki 1e7/s) were chosen on a stand-in doubler of ideal diodes with the
+same tank, Cs and Co, into 200 ohm, 500 ohm and 2 kohm: the highest that settled vout after the
+load step and after a ramp at all three loads. Higher gains left a two-cycle limit cycle into
+200 ohm, where the loaded tank answers fastest. The stand-in is a tuning aid, not a bench of
+the project, and it did not foresee the whole circuit's answer at 500 ohm.
+
+The two links compared in typical runs of the whole circuit (schematic, ``signoff sim``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - Link
+     - First 1.7 V window after Ready
+     - Tank at the end of the ramp to 1.5 V
+   * - 200 ohm
+     - 1 ohm, kp 4, ki 2e6/s
+     - 9.5 us
+     -
+   * - 200 ohm
+     - 20 ohm, kp 3, ki 1e7/s
+     - 7.0 us
+     -
+   * - 500 ohm
+     - 1 ohm, kp 4, ki 2e6/s
+     - 9.8 us
+     - 10 % under its set point
+   * - 500 ohm
+     - 20 ohm, kp 3, ki 1e7/s
+     - 11.2 us
+     - 3 % under its set point
+
+Into 500 ohm the present link rings for about 6 us after the load step (the amplitude between
+1.48 and 1.76 V, vout between 2.79 and 3.34 V) before it settles. Between 10 us and Ready, with
+either link, the amplitude over a cycle moved between 1.35 and 1.86 V (typical, 500 ohm): it
+overshoots by 6 to 9 % at the end of the soft start and dips as the doubler changes state at
+ACTIVE and during ACQUIRE. The plan's turn-on without overshoot is not met by this bench, and
+the loops lock during ACQUIRE on a tank that still moves.
 
 The peak and trough trackers have a 0.1 S slope with a 0.5 mV knee. Their first form (35 mA
 at a 2 mV knee) overshot each peak by 1 to 2 %, and the tank then sat that much below its set
@@ -194,14 +240,16 @@ kohm), set by Co, Cs and the load rather than by the link. A fixed hold therefor
 time or ends before vout has settled. In the whole-circuit bench the load is switched in when
 ``ready`` rises, and the amplitude then holds at 1.7 V, ramps to 1.5 V, holds, ramps to 1.2 V
 and holds. A hold whose window a row reads (1.7 V at every load, the turn-off rows' lock point,
-and 1.5 V at 500 ohm and 2 kohm) ends 30 cycles after the bench has seen vout settle, which
-leaves a 20-cycle window and ten spare starts. The bench sees vout settle when each cycle mean
+and 1.5 V at 500 ohm and 2 kohm) ends 24 cycles after the bench has seen vout settle, which
+leaves a 20-cycle window and four spare starts; in the typical run into 500 ohm the window's
+rule was met four cycles before the bench's detector settled. The bench sees vout settle when each cycle mean
 stays within 4 mV of the means 3, 6 and 9 cycles before it for three cycles, which is stricter
 than the window's own rule (5 mV over 10 cycles). Three matched transmission lines delay the
 held cycle mean. A hold also ends at its limit (20 us at 1.7 V, 16 us at 1.5 V) and the run
-stops if Ready has not risen by 40 us (its limit is 30 us), so a doubler that never settles
-still ends and fails its rows for want of a window. The other holds last 3 us and only cover the
-amplitude range of the turn-off rows.
+stops if Ready has not risen by 31 us (its limit is 30 us), so a doubler that never settles
+still ends and fails its rows for want of a window. The other holds (1.5 V into 200 ohm, 1.2 V
+at every load) last 1 us, seven cycles at the level: they only carry the turn-off rows, which
+count every conducting cycle after lock, in the ramps as in the holds.
 
 A ramp is an exponential at 80 % of the rate at which the load (about 2A/rl) can pull Cs and two
 Co down, so both diodes keep conducting every cycle: a time constant of 84 us at 2 kohm (3 mV a
@@ -276,18 +324,17 @@ window at all: vout wandered by 20 mV from cycle to cycle at 1.7 V, where the be
 holds it within 1 mV. The loops' held samples need the tight tolerance, so it stays at 1.
 
 CPU time recorded, schematic, ``signoff sim`` of the doubler bench at typical on this project's
-8-core machine: with three doubler runs side by side, the run into 200 ohm (53.2 us) took 74
-minutes and the run into 500 ohm (64.9 us) 89.5 minutes; the run into 2 kohm had not finished
-when the bench's 90 minutes ran out. In a second set, with up to four other runs beside them,
-neither the run into 500 ohm nor the one into 2 kohm finished within 90 minutes. The first
-hold ends about 15 us after Ready at 500 ohm, and the run into 2 kohm needs about 90 us, of
-which 29 us are its two ramps. The earlier bench of fixed holds took 40 minutes into 500 ohm
+8-core machine, with the present link and holds and four other runs side by side: the run into
+200 ohm (41.9 us) took 55 minutes and the run into 500 ohm (59.8 us) 84 minutes; the run into
+2 kohm had not finished when the bench's 90 minutes ran out. With the earlier link and holds of
+30 cycles, the run into 200 ohm (53.2 us) took 74 minutes and the run into 500 ohm (64.9 us) 89.5
+minutes, and the run into 2 kohm did not finish either. By its holds and ramps the run into 2 kohm
+needs about 75 us, 29 us of it in its two ramps. The earlier bench of fixed holds took 40 minutes into 500 ohm
 (66 us) and 50 minutes into 2 kohm (83 us) in its CI run of ``.ci/run`` on a clean clone, whose
-whole took 75 minutes; on the first 25 us that bench takes 0.86 of the present bench's CPU
-time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run above into
-500 ohm took 17 ms a step (311,266 steps in 89.5 minutes), so most of the difference lies in
-the machine's speed on the day. At 8 ms a step that run would take about 42 minutes. Until a
-CI run shows the whole-circuit runs inside the bench's 90 minutes, this stays open in
-``signoff/pending``. CI starts eight of the nine doubler runs at once on its eight cores, and
-the ninth when one of them ends, so its time is the shortest of those runs plus the ninth; a
-run that never readies therefore stops at 40 us.
+whole took 75 minutes; on the first 25 us that bench takes 0.86 of the adaptive bench's CPU
+time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run of 59.8 us
+above took 18 ms a step (283,817 steps in 84 minutes), so most of the difference lies in the
+machine's speed on the day. Until a CI run shows the whole-circuit runs inside the bench's 90
+minutes, this stays open in ``signoff/pending``. CI starts eight of the nine doubler runs at once
+on its eight cores, and the ninth when one of them ends, so its time is the shortest of those
+runs plus the ninth; a run that never readies therefore stops at 31 us.

@@ -101,6 +101,21 @@ Benches and measurements
   On a bench doubler of two junction diodes, a sweep of the PI gains and a drive lead over
   each ramp gave no shorter settling, and a cascade that regulated vout under the amplitude
   loop did not settle within its holds.
+- **A slow transmitter.** The link's transmitter had 1 ohm in series, and its own resonance (Q
+  43, a time constant of 2 us) set the amplitude control's speed: at typical into 500 ohm vout
+  took 66 cycles from Ready to its first window, and after the ramp to 1.5 V the tank sat 10 %
+  under its set point and crept back over 7 us. The transmitter now has 20 ohm in series, which
+  the tank sees as the 500 ohm of the block benches' ``Rlink``, and the integral gain is five
+  times higher (kp 3, ki 1e7/s). At typical into 200 ohm the first 1.7 V window now comes 7.0 us after
+  Ready (9.5 us before), and the tank follows the ramp to 1.5 V within 3 %; into 500 ohm the load
+  step now rings for about 6 us and the first window comes 11.2 us after Ready (9.8 us before).
+  Before Ready, with either link, the amplitude still overshoots by 6 to 9 % at the end of the
+  soft start and dips by up to 20 % as the doubler changes state: open.
+- **Floating outputs read as a sequence.** With vout at 0.4 to 0.8 V nothing drives the
+  sequencer's shifted outputs, and they float at about half of vout; with the faster link vout
+  rose sooner, act, acq and ready read as high at 6 us, and the measurement reported that act
+  did not rise before acq. A logic level now counts as high only above 1 V as well as above half
+  of vout.
 - **Bench latch with no DC path.** The Ready latch and its timer had only capacitors, so the
   operating point failed and ngspice went on from a transient one.
 - **pwl() in a B source.** ngspice accepts only literal points there; the amplitude schedule is

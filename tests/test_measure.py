@@ -114,6 +114,20 @@ class Sequence(unittest.TestCase):
         noise = 0.1 * (1 + np.sin(2 * math.pi * F0 * t))
         self.assertEqual(len(measure.logic_rises(t, noise, vout)), 0)
 
+    def test_outputs_floating_while_vout_rises_give_no_edge(self):
+        print("sequence: outputs floating at 0.56 of vout below 0.8 V are not edges")
+        t = records.irregular_time(150 * PERIOD, 0.5e-9, 3e-9, seed=5)
+        vout = 2.7 * (1 - np.exp(-t / (40 * PERIOD)))
+        step = records.ramp_step
+        # Unpowered, every output sits at 0.56 of vout until the logic rail pulls it low at cycle 12
+        floating = 0.56 * vout * (1 - step(t, 12.0 * PERIOD))
+        act = floating + vout * step(t, 40.6 * PERIOD)
+        acq = floating + vout * step(t, 56.6 * PERIOD)
+        ready = floating + vout * step(t, 120.6 * PERIOD)
+        self.assertLess(vout[t < 12 * PERIOD].max(), 1.0)
+        times = measure.sequence_times(t, act, acq, ready, vout)
+        np.testing.assert_allclose(np.array(times) * F0, [40.6, 56.6, 120.6], atol=0.005)
+
 
 class Windows(unittest.TestCase):
     def everywhere(self, count):

@@ -53,12 +53,13 @@ list did not yet name its misses; every miss is now listed, with its best figure
 | iq at 3.3 V | at most 300 uA | met (signoff sim 96.8 uA) | | |
 
 Since that run the doubler bench ends each hold that a row reads once vout has settled, and its
-receive link no longer sits below its set point. `signoff sim signoff/cocdoubler.toml doubler
---corner tt --schematic` then measured, from the schematic: into 500 ohm, doubling_typ 2.854 V,
-pce17 90.0 %, pce15 89.5 %, vcr 1.918, toff_n 1.70 ns and toff_p 3.59 ns, ready 27.1 us; into
-200 ohm, toff_n 1.29 ns and toff_p 2.34 ns. On the machine of the day the run into 500 ohm
-took 89.5 minutes of CPU (17 ms a step, against 8 ms in the CI run above) and the run into
-2 kohm did not finish within the bench's 90 minutes; the run time is open in `signoff/pending`.
+receive link follows its set point (a transmitter with 20 ohm in series, as the block benches
+assume). `signoff sim signoff/cocdoubler.toml doubler --corner tt` then measured, from the
+schematic: into 500 ohm, doubling_typ 2.874 V, pce17 90.2 %, pce15 90.4 %, vcr 1.919, toff_n
+2.35 ns and toff_p 3.59 ns (over its limit of 3 ns), ready 26.1 us; into 200 ohm, toff_n 1.31 ns
+and toff_p 2.27 ns. On this machine, with four other runs beside it, the run into 500 ohm took
+84 minutes of CPU and the run into 2 kohm did not finish within the bench's 90 minutes; the
+run time is open in `signoff/pending`.
 
 The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
 sequencer's bench are in that run's spec table (``build/signoff/cocdoubler/spec/table.md`` after
