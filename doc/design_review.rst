@@ -101,7 +101,9 @@ column names the test or run that covers it; where that test is not built yet, i
    * - R3
      - A 12 mV-a-cycle ramp ignores Cs; at 2 kohm MN then carries only reverse current.
      - breaks toff at 2 kohm
-     - The bench ramps at 80 % of the load's charge over Cs + 2 Co, taken at 1.2 V.
+     - The bench ramps exponentially at 80 % of the rate at which the load pulls Cs + 2 Co
+       down at each amplitude. The receive link follows the ramp within 3 % at typical into
+       500 ohm (10 % under at the ramp's end with the earlier 1 ohm transmitter).
      - ``doubler`` bench at 2 kohm; toff rows.
 
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.
@@ -120,7 +122,7 @@ A reading of the first whole-circuit runs found the case below; its fix is in th
        below its set point and crept back, and vout followed by 10 to 15 mV.
      - no figure for doubling_typ, pce15 or vcr
      - Peak trackers that overshoot by about 1 mV, a drive in proportion to the set point, and
-       holds that end 30 cycles after the bench sees vout settle, with a limit. Each window's
+       holds that end 24 cycles after the bench sees vout settle, with a limit. Each window's
        opening time is printed in the doubler post script's log.
      - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
 

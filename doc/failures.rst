@@ -115,7 +115,11 @@ Benches and measurements
   sequencer's shifted outputs, and they float at about half of vout; with the faster link vout
   rose sooner, act, acq and ready read as high at 6 us, and the measurement reported that act
   did not rise before acq. A logic level now counts as high only above 1 V as well as above half
-  of vout.
+  of vout. The ss_cold runs of the earlier CI runs had reported the same message, with act, acq
+  and ready floating up while vout rose, and were listed as having no sequence; a rerun of the
+  ss_cold deck into 500 ohm now goes on past 31 us, where a run with no Ready stops, so the
+  bench's Ready latch (above half of vout and 0.8 V) fires there; whether on a real Ready was
+  not read, since no ss_cold run finished.
 - **Bench latch with no DC path.** The Ready latch and its timer had only capacitors, so the
   operating point failed and ngspice went on from a transient one.
 - **pwl() in a B source.** ngspice accepts only literal points there; the amplitude schedule is

@@ -37,33 +37,32 @@ failed is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic, in one CI run of ``.ci/run`` (``signoff run
-signoff/cocdoubler.toml``, 75 minutes on 8 cores). That run ended SIGNOFF FAIL because its pending
-list did not yet name its misses; every miss is now listed, with its best figure, in
-``signoff/pending``. No block is drawn yet.
+Figures from the schematic; no block is drawn yet. Each cell names its run: **sim** is `signoff
+sim signoff/cocdoubler.toml BENCH --corner tt` of the present benches, **ci** the last local run
+of `.ci/run` on a clean clone of the present bench, **ci-1** the CI run of an earlier bench (fixed
+holds, a 1 ohm transmitter), which ended SIGNOFF FAIL because its pending list did not yet name
+its misses. Every miss is listed, with its best figure, in `signoff/pending`.
 
 | Row | Limit | tt | ff_hot | ss_cold |
 |---|---|---|---|---|
-| doubling_typ, vout at 1.5 V into 500 ohm | at least 2.1 V | no 1.5 V window (open) | 2.81 V | no sequence (open) |
-| pce17 into 500 ohm | at least 80 % | 90.1 % | 88.5 % | no sequence (open) |
-| ready, 200 ohm to 2 kohm | at most 30 us | 28.1 us | 24.9 us | no sequence (open) |
-| toff_n, worst of 200, 500, 2000 ohm | at most 3 ns | 6.23 ns (open) | 0.88 ns | open |
-| toff_p, worst of 200, 500, 2000 ohm | at most 3 ns | 4.54 ns (open) | 4.17 ns (open) | open |
-| loop_pole_typ | at most 0.8 | 0.844 (open) | | |
-| iq at 3.3 V | at most 300 uA | met (signoff sim 96.8 uA) | | |
+| doubling_typ, vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V (sim) | 2.81 V (ci-1) | no run finished (open) |
+| pce17 into 500 ohm | at least 80 % | 90.2 % (sim) | 88.5 % (ci-1) | no run finished (open) |
+| pce15 into 500 ohm | at least 80 % | 90.4 % (sim) | 89.8 % (ci-1) | no run finished (open) |
+| ready, 200 ohm to 2 kohm | at most 30 us | 26.1 us (ci, 200 ohm; sim, 500 ohm) | 24.9 us (ci-1) | no run finished (open) |
+| toff_n at 200 and 500 ohm | at most 3 ns | 1.31 ns (ci), 2.35 ns (sim) | 0.88 ns (ci-1) | open |
+| toff_p at 200 and 500 ohm | at most 3 ns | 2.27 ns (ci), 3.59 ns (sim, open) | 4.17 ns (ci-1, open) | open |
+| loop_pole_typ | at most 0.8 | 0.844 (ci-1, open) | | |
+| iq at 3.3 V | at most 300 uA | 94.1 uA (ci) | | |
 
-Since that run the doubler bench ends each hold that a row reads once vout has settled, and its
-receive link follows its set point (a transmitter with 20 ohm in series, as the block benches
-assume). `signoff sim signoff/cocdoubler.toml doubler --corner tt` then measured, from the
-schematic: into 500 ohm, doubling_typ 2.874 V, pce17 90.2 %, pce15 90.4 %, vcr 1.919, toff_n
-2.35 ns and toff_p 3.59 ns (over its limit of 3 ns), ready 26.1 us; into 200 ohm, toff_n 1.31 ns
-and toff_p 2.27 ns. On this machine, with four other runs beside it, the run into 500 ohm took
-84 minutes of CPU and the run into 2 kohm did not finish within the bench's 90 minutes; the
-run time is open in `signoff/pending`.
+The runs into 2 kohm have no figure on the present bench: none finished within the bench's 90
+minutes. In the local CI run eight doubler runs ran side by side, and only tt into 200 ohm
+finished (72 minutes); on this machine the whole-circuit runs do not yet fit the bench's 90
+minutes or CI's two hours, which `signoff/pending` holds open as `doubler_runtime`. That CI run
+is therefore not green.
 
 The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
-sequencer's bench are in that run's spec table (``build/signoff/cocdoubler/spec/table.md`` after
-``make check``).
+sequencer's bench are in the spec table that `make check` writes
+(`build/signoff/cocdoubler/spec/table.md`).
 
 ## Layout of the repository
 
