@@ -336,8 +336,8 @@ time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run
 above took 18 ms a step (283,817 steps in 84 minutes), so most of the difference lies in the
 machine's speed on the day. In a run of ``.ci/run`` on a clean clone of this bench, with an empty HOME
 and eight doubler runs side by side, only the typical run into 200 ohm finished (41.9 us, 72
-minutes); the other seven, the ss_cold runs among them (their Ready latch fires, so they no
-longer stop at 31 us), reached the bench's 90 minutes. Until a CI run shows the whole-circuit
+minutes); the other seven, the ss_cold runs among them (their sequence runs, and Ready came at
+30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. Until a CI run shows the whole-circuit
 runs inside the bench's 90 minutes, this stays open in ``signoff/pending``. CI starts eight of the nine doubler runs at once
 on its eight cores, and the ninth when one of them ends, so its time is the shortest of those
 runs plus the ninth; a run that never readies therefore stops at 31 us.

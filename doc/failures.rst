@@ -117,9 +117,9 @@ Benches and measurements
   did not rise before acq. A logic level now counts as high only above 1 V as well as above half
   of vout. The ss_cold runs of the earlier CI runs had reported the same message, with act, acq
   and ready floating up while vout rose, and were listed as having no sequence; a rerun of the
-  ss_cold deck into 500 ohm now goes on past 31 us, where a run with no Ready stops, so the
-  bench's Ready latch (above half of vout and 0.8 V) fires there; whether on a real Ready was
-  not read, since no ss_cold run finished.
+  ss_cold deck into 500 ohm, run to 33 us, reads act at 18.39 us, acq at 20.75 us and Ready at
+  30.20 us (ACTIVE 16.0 and ACQUIRE 64.07 cycles): the sequence runs at ss_cold, and Ready comes
+  0.2 us past its limit.
 - **Bench latch with no DC path.** The Ready latch and its timer had only capacitors, so the
   operating point failed and ngspice went on from a transient one.
 - **pwl() in a B source.** ngspice accepts only literal points there; the amplitude schedule is
