@@ -228,7 +228,10 @@ Into 500 ohm the present link rings for about 6 us after the load step (the ampl
 either link, the amplitude over a cycle moved between 1.35 and 1.86 V (typical, 500 ohm): it
 overshoots by 6 to 9 % at the end of the soft start and dips as the doubler changes state at
 ACTIVE and during ACQUIRE. The plan's turn-on without overshoot is not met by this bench, and
-the loops lock during ACQUIRE on a tank that still moves.
+the loops lock during ACQUIRE on a tank that still moves. A trial of the plan's 3 us soft start
+with the present link (typical, 500 ohm, the CI deck run to 30 us, schematic) brought Ready from
+26.1 to 20.5 us, with the same ACTIVE and ACQUIRE lengths, but the amplitude overshot to 1.95 V
+(15 %) at 3.7 us; the bench keeps 10 us until the link's start is mended.
 
 The peak and trough trackers have a 0.1 S slope with a 0.5 mV knee. Their first form (35 mA
 at a 2 mV knee) overshot each peak by 1 to 2 %, and the tank then sat that much below its set
