@@ -45,9 +45,10 @@ Bamp amp 0 v=(v(hp)+v(hn))/2
 
 * PI control on the logarithm of the drive, so the loop gain does not move with the load, and
 * a drive in proportion to the set point, so an amplitude ramp needs no integration.
-* kp 3 and ki 1e7/s: on a stand-in doubler of ideal diodes into 200 ohm, 500 ohm and 2 kohm,
-* the highest gains that settled vout (5 mV in 10 cycles) after the load step and after each
-* ramp at all three loads; higher ones left a two-cycle limit cycle into 200 ohm.
+* kp 3 and ki 1e7/s: of the pairs swept on a stand-in doubler of ideal diodes into 200 ohm,
+* 500 ohm and 2 kohm, the one that settled vout (5 mV in 10 cycles) after the load step and
+* after a ramp at all three loads soonest; kp 8 with ki 3e7/s left a two-cycle limit cycle into
+* 200 ohm.
 Berr err 0 v=(v(target)-v(amp))/max(v(target), 0.2)*u(time-1n)
 Bint 0 lnd i=1e-9*{ki}*v(err)
 Cint lnd 0 1n

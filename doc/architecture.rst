@@ -192,9 +192,9 @@ tank's peak fell to 1.33 V after the load step at Ready and came back within 1 %
 point 4.6 us later; at the end of the ramp to 1.5 V it was 10 % under its set point, so the ramp
 ran faster than the load's own rate there, and it took 7 us to come within 1 %. The gains of
 the present link (kp 3, ki 1e7/s) were chosen on a stand-in doubler of ideal diodes with the
-same tank, Cs and Co, into 200 ohm, 500 ohm and 2 kohm: the highest that settled vout after the
-load step and after a ramp at all three loads. Higher gains left a two-cycle limit cycle into
-200 ohm, where the loaded tank answers fastest. The stand-in is a tuning aid, not a bench of
+same tank, Cs and Co, into 200 ohm, 500 ohm and 2 kohm: of the pairs swept, the one that settled
+vout soonest after the load step and after a ramp at all three loads. kp 8 with ki 3e7/s left a
+two-cycle limit cycle into 200 ohm, where the loaded tank answers fastest. The stand-in is a tuning aid, not a bench of
 the project, and it did not foresee the whole circuit's answer at 500 ohm.
 
 The two links compared in typical runs of the whole circuit (schematic, ``signoff sim``):
