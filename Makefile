@@ -3,6 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cocdoubler.toml
+# In the last local CI run signoff started the next bench only once every run of the doubler
+# bench had ended, and with one job a core the ninth whole-circuit run waited for the first to
+# end. One job more than the cores starts all nine together on 8 cores.
+JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 .DEFAULT_GOAL := all
 
@@ -31,7 +35,7 @@ test: setup seq
 
 # Run the tests and the sign-off
 check: test
-	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
 
 clean:
 	rm -rf build

@@ -40,8 +40,8 @@ Sload vout lsw loaded 0 loadsw
 Vload lsw lrl 0
 RL lrl 0 {rl}
 
-* Ready latch
-Bseen 0 loaded i=1e-3*(v(ready) > max(0.5*v(vout), 0.8) ? 1 : 0)*(1.05-v(loaded))
+* Ready latch, at the level the measurement reads as high: above half of vout and above 1 V
+Bseen 0 loaded i=1e-3*(v(ready) > max(0.5*v(vout), 1.0) ? 1 : 0)*(1.05-v(loaded))
 Cseen loaded 0 1p
 Rseen loaded 0 1e12
 

@@ -268,7 +268,11 @@ steps, about 750 a cycle. Three settings were compared on the first 20 us of the
 - KLU in place of ngspice's default Sparse solver: the same sequence times and gate edges in
   two thirds of the CPU time. The whole-circuit bench and the loop, turn-on sample, current and
   passive benches use it. The trim bench keeps Sparse, whose sweeps' operating points KLU
-  failed to find.
+  failed to find; KLU chosen for its lock runs alone (``option klu`` before each ``tran``)
+  took longer than Sparse on the typical sample with seed 1. A 2 ns step cap on those lock runs
+  (0.5 ns now) took 0.8 of their CPU time there, but moved the steep PMOS turn-off lock point
+  from -0.17 to -0.31 of its range and left two loops unsettled for a second pass, so the
+  trim bench keeps its 0.5 ns steps.
 - A 2 ns cap on the step (0.5 ns before): gate edges within 0.1 ns, 0.88 of the CPU time.
 - ``set xtrtol=7``: ngspice holds the truncation tolerance at 1 whenever a circuit has XSPICE
   devices, as here; 7 halved the steps and took 0.82 of the CPU time, but over a whole run vout
@@ -343,4 +347,9 @@ minutes); the other seven, the ss_cold runs among them (their sequence runs, and
 30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. Until a CI run shows the whole-circuit
 runs inside the bench's 90 minutes, this stays open in ``signoff/pending``. CI starts eight of the nine doubler runs at once
 on its eight cores, and the ninth when one of them ends, so its time is the shortest of those
-runs plus the ninth; a run that never readies therefore stops at 31 us.
+runs plus the ninth; a run that never readies therefore stops at 31 us. ``make check`` now passes ``-j`` one more than the cores, so that
+all nine start together; no CI run has been timed with it yet.
+
+Load on the machine changes the time a great deal. One sample of the trim bench (typical, seed
+1) took 138 s alone, 245 to 251 s with eight copies side by side, and 373 to 412 s of CPU in
+the local CI run beside a whole-circuit run; the trim bench runs 90 such samples.
