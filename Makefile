@@ -3,9 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cocdoubler.toml
-# In the last local CI run signoff started the next bench only once every run of the doubler
-# bench had ended, and with one job a core the ninth whole-circuit run waited for the first to
-# end. One job more than the cores starts all nine together on 8 cores.
+# With one job a core on 8 cores, the ninth whole-circuit run waited in the local CI run for the
+# first to end, and then ran a whole run's length on its own. One job more than the cores starts
+# all nine together.
 JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 .DEFAULT_GOAL := all
