@@ -345,15 +345,17 @@ machine's speed on the day. In a run of ``.ci/run`` on a clean clone of this ben
 and eight doubler runs side by side, only the typical run into 200 ohm finished (41.9 us, 72
 minutes); the other seven, the ss_cold runs among them (their sequence runs, and Ready came at
 30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. Until a CI run shows the whole-circuit
-runs inside the bench's 90 minutes, this stays open in ``signoff/pending``. CI starts eight of the nine doubler runs at once
-on its eight cores, and the ninth when one of them ends, so its time is the shortest of those
-runs plus the ninth; a run that never readies therefore stops at 31 us. ``make check`` now passes ``-j`` one more than the cores, so that
-all nine start together. In a run of ``.ci/run`` on a clean clone with it (empty HOME, started
+runs inside the bench's 90 minutes, this stays open in ``signoff/pending``. With one job a
+core, CI started eight of the nine doubler runs at once on eight cores and the ninth when one of
+them ended, so its time was the shortest of those runs plus the ninth; a run that never readies
+therefore stops at 31 us. ``make check`` now passes ``-j`` one more than the cores, so that all
+nine start together. In a run of ``.ci/run`` on a clean clone with it (empty HOME, started
 12:43), ff_hot into 200 ohm finished in 65 minutes (39.3 us) and tt into 200 ohm in 69 minutes
 (41.9 us, the same figures as before); the seven runs into 500 ohm and 2 kohm reached the
-bench's 90 minutes. The trim bench's samples then ran about eight at a time, 37 of 90 begun by
-106 minutes, so that run passed CI's 7200 s as well: on this machine, on that day, neither the
-whole-circuit runs nor the whole of CI fit.
+bench's 90 minutes. The trim bench's samples began as cores came free and then ran about eight
+at a time; 56 of 90 had begun after 124 minutes, so that run passed CI's 7200 s (its verdict
+was not read): on this machine, on that day, neither the whole-circuit runs nor the whole of CI
+fit.
 
 Load on the machine changes the time a great deal. One sample of the trim bench (typical, seed
 1) took 138 s alone, 245 to 251 s with eight copies side by side, and 373 to 412 s of CPU in

@@ -195,6 +195,15 @@ Run time
   135 uA instead of 97 uA. Bypass is off.
 - **KLU and the trim sweeps.** With KLU the trim bench's operating points failed gmin and
   source stepping and fell back to slow transient ones. The trim bench keeps Sparse.
+- **A 2 ns step moved the trim lock points.** Capping the trim bench's lock runs at 2 ns steps
+  (typical, seed 1) saved a fifth of their CPU time but moved the steep PMOS turn-off lock point
+  from -0.17 to -0.31 of its range and left two loops unsettled for a second pass. Cause: the
+  loops' held samples need the finer step. The lock runs keep their 0.5 ns steps.
+- **A start-up integrator frozen outside a band drifted.** On the ideal-diode stand-in, freezing
+  the link's integrator while the error exceeded 5 % (to stop its wind-up during the 3 us start)
+  left the proportional term alone holding the error outside the band, so the integrator never
+  engaged again and the amplitude rose to 2.44 V (1.98 V with the present link). Not adopted:
+  the link and its 10 us soft start are unchanged, and the start-up overshoot stays open.
 
 Build
 -----

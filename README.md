@@ -48,17 +48,18 @@ its misses. Every miss is listed, with its best figure, in `signoff/pending`.
 | doubling_typ, vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V (sim) | 2.81 V (ci-1) | no run finished (open) |
 | pce17 into 500 ohm | at least 80 % | 90.2 % (sim) | 88.5 % (ci-1) | no run finished (open) |
 | pce15 into 500 ohm | at least 80 % | 90.4 % (sim) | 89.8 % (ci-1) | no run finished (open) |
-| ready, 200 ohm to 2 kohm | at most 30 us | 26.1 us (ci, 200 ohm; sim, 500 ohm) | 24.9 us (ci-1) | 30.2 us into 500 ohm (a rerun of the ci deck to 33 us, open) |
-| toff_n at 200 and 500 ohm | at most 3 ns | 1.31 ns (ci), 2.35 ns (sim) | 0.88 ns (ci-1) | open |
-| toff_p at 200 and 500 ohm | at most 3 ns | 2.27 ns (ci), 3.59 ns (sim, open) | 4.17 ns (ci-1, open) | open |
+| ready, 200 ohm to 2 kohm | at most 30 us | 26.1 us (ci, 200 ohm; sim, 500 ohm) | 23.4 us (ci, 200 ohm) | 30.2 us into 500 ohm (a rerun of the ci deck to 33 us, open) |
+| toff_n at 200 and 500 ohm | at most 3 ns | 1.31 ns (ci), 2.35 ns (sim) | 0.53 ns (ci, 200 ohm), 0.88 ns (ci-1) | open |
+| toff_p at 200 and 500 ohm | at most 3 ns | 2.27 ns (ci), 3.59 ns (sim, open) | 2.06 ns (ci, 200 ohm), 4.17 ns (ci-1, open) | open |
 | loop_pole_typ | at most 0.8 | 0.844 (ci-1, open) | | |
 | iq at 3.3 V | at most 300 uA | 94.1 uA (ci) | | |
 
 The runs into 2 kohm have no figure on the present bench: none finished within the bench's 90
-minutes. In the local CI run eight doubler runs ran side by side, and only tt into 200 ohm
-finished (72 minutes); on this machine the whole-circuit runs do not yet fit the bench's 90
-minutes or CI's two hours, which `signoff/pending` holds open as `doubler_runtime`. That CI run
-is therefore not green; it was stopped during the trim samples, after 113 minutes.
+minutes. In the local CI run nine doubler runs ran side by side on 8 cores, and only the two
+into 200 ohm finished (ff_hot in 65 minutes, tt in 69); on this machine the whole-circuit runs
+do not yet fit the bench's 90 minutes or CI's two hours, which `signoff/pending` holds open as
+`doubler_runtime`. That CI run is therefore not green: after 124 minutes its trim samples were
+still running, and its verdict was not read. iq is from the CI run before it.
 
 The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
 sequencer's bench are in the spec table that `make check` writes
