@@ -29,7 +29,10 @@ cocdoubler whole-circuit bench
 XDUT ac vout 0 ready cocdoubler
 
 * link, series capacitor and pin current
-Xlink tank target take clear link
+* The link's trim is bounded at three times the open tank's drive: during the passive start it
+* charges Co quickly, yet cannot wind up far enough to carry the amplitude over its set point
+* when the doubler stops drawing. The load's share of the drive steps in when RL is connected.
+Xlink tank target take clear loaded link rl={rl} xmax=3
 Cs tank acs 47n
 Viac acs ac 0
 
@@ -115,8 +118,8 @@ Rr12 r12 0 1e12
 * run that never readies frees its core early)
 Bfinish finish 0 v=(v(h12) > {limit12}) || ((time > 31u) && (v(loaded) < 0.5)) ? 1 : 0
 
-* amplitude schedule, after a 10 us soft start
-Btarget target 0 v=min(time/10u, 1)*min(max(1.5, 1.7*exp(-v(r15)/{tau})), v(done15) > 0.5 ? max(1.2, 1.5*exp(-v(r12)/{tau})) : 2)
+* amplitude schedule, after a 3 us ramp from zero, as a transmitter turns on
+Btarget target 0 v=min(time/3u, 1)*min(max(1.5, 1.7*exp(-v(r15)/{tau})), v(done15) > 0.5 ? max(1.2, 1.5*exp(-v(r12)/{tau})) : 2)
 Rtarget target 0 1Meg
 
 .control

@@ -33,7 +33,7 @@ Vdrv vout 0 {vdd}
 
 * link at 1.7 V
 Vtarget target 0 pwl(0 0 10u 1.7)
-Xlink tank target take clear link
+Xlink tank target take clear 0 link
 Cs tank ac 47n
 
 .control

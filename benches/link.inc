@@ -3,7 +3,10 @@
 * The transmitter is a series-resonant coil coupled to the receive tank. Its drive is set
 * by a controller that holds the tank's half peak-to-peak voltage at v(target). take and clear
 * are the cycle-boundary pulses of its amplitude detector, for benches that sample each cycle.
-.subckt link tank target take clear kp=3 ki=1e7 gain=3
+* loaded is high once the bench has connected its load rl; the drive then steps up by the
+* load's share at once (feed-forward), and the integrator only trims. xmax bounds the trim, so
+* that it cannot wind up while the doubler's passive start holds the tank down.
+.subckt link tank target take clear loaded kp=3 ki=1e7 rl=500 xmax=1e3
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
 .param ctune={1/(w0*w0*l2)} rp={30*w0*l2}
 
@@ -43,15 +46,22 @@ Chn hn 0 1p
 .model swtake sw vt=0.5 vh=0.1 ron=10 roff=1e12
 Bamp amp 0 v=(v(hp)+v(hn))/2
 
-* PI control on the logarithm of the drive, so the loop gain does not move with the load, and
-* a drive in proportion to the set point, so an amplitude ramp needs no integration.
+* Drive, from the tank's needs in units of the transmitter branch's conductance (1/500 ohm):
+* the open tank's 1 + 500/rp, the load's 500/req once it is connected, and the trim x. The
+* doubler's input resistance under load is req = rl*eta/(2*vcr^2) (eta 0.9, vcr 1.9: 61 ohm
+* into 500 ohm). One transmitter volt gives kth volts across the open tank at resonance,
+* w0*M/Rs*500/(w0*L2), 5.0. So the drive follows the set point with no integration, and a
+* load step is met at once. The trim integrates in proportion to the whole factor, a PI on
+* its logarithm, so that its loop gain does not move with the load.
 * kp 3 and ki 1e7/s: of the pairs swept on a stand-in doubler of ideal diodes into 200 ohm,
 * 500 ohm and 2 kohm, the one that settled vout (5 mV in 10 cycles) after the load step and
 * after a ramp at all three loads soonest; kp 8 with ki 3e7/s left a two-cycle limit cycle into
 * 200 ohm.
+.param kth={0.2e-6/20*500/l2} req={rl*0.9/(2*1.9*1.9)}
 Berr err 0 v=(v(target)-v(amp))/max(v(target), 0.2)*u(time-1n)
-Bint 0 lnd i=1e-9*{ki}*v(err)
-Cint lnd 0 1n
-Rint lnd 0 1e12
-Bdrive drive 0 v={gain}*v(target)*exp(min(max(v(lnd)+{kp}*v(err), -6), 4))
+Bg g 0 v=max(1 + 500/{rp} + (v(loaded) > 0.5 ? 500/{req} : 0) + v(x), 0.1)
+Bint 0 x i=1e-9*{ki}*v(g)*((v(err) > 0) && (v(x) > {xmax}) ? 0 : v(err))
+Cint x 0 1n
+Rint x 0 1e12
+Bdrive drive 0 v=v(target)*v(g)/{kth}*exp(min(max({kp}*v(err), -6), 4))
 .ends link

@@ -20,7 +20,7 @@ Xdp out_p 0 ac vout 0 gp drv_p
 
 * link at 1.7 V
 Vtarget target 0 pwl(0 0 10u 1.7)
-Xlink tank target take clear link
+Xlink tank target take clear 0 link
 Cs tank ac 47n
 Co vout 0 10n
 

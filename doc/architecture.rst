@@ -181,10 +181,16 @@ coupled (k = 0.2) to the receive tank (L2 = 1 uH, C2 tuned with 4 pF of pin capa
 30). The transmitter has 20 ohm in series, which the tank sees through the coupling as 500 ohm
 across it at resonance, the ``Rlink`` of the loop, trim and turn-on sample benches. A controller
 in the bench holds the tank's half peak-to-peak voltage, measured over each whole cycle, at a
-set point. The transmitter's drive is the set point times a gain, times the exponential of a PI
-control on the relative error, so an amplitude ramp needs no integration and the loop gain does
-not move with the load. While Co charges at start-up the load falls away faster than this
-control can follow, so the set point rises over 10 us.
+set point. The drive follows what the tank needs, in units of the transmitter branch's
+conductance: the open tank's own share (1 + 500/Rp), the load's share once the bench has
+connected it (500/req, with the doubler's input resistance req = rl*eta/(2*vcr^2) for eta 0.9
+and vcr 1.9, 61 ohm into 500 ohm), and a trim x that a PI control integrates from the relative
+error, in proportion to the whole factor so that its loop gain does not move with the load. An
+amplitude ramp therefore needs no integration, and the load step at Ready is met at once rather
+than integrated. The set point rises from zero over 3 us, as a transmitter turns on. The trim is
+bounded at three times the open tank's share: during the passive start the doubler clamps the
+tank while Co charges, and an unbounded trim wound up there and carried the amplitude over its
+set point once the doubler stopped drawing.
 
 The transmitter first had 1 ohm in series. Its own resonance (Q 43, a time constant of 2 us)
 then set the control's speed. In the typical run into 500 ohm (schematic, ``signoff sim``), the
@@ -223,15 +229,27 @@ The two links compared in typical runs of the whole circuit (schematic, ``signof
      - 11.2 us
      - 3 % under its set point
 
-Into 500 ohm the present link rings for about 6 us after the load step (the amplitude between
-1.48 and 1.76 V, vout between 2.79 and 3.34 V) before it settles. Between 10 us and Ready, with
-either link, the amplitude over a cycle moved between 1.35 and 1.86 V (typical, 500 ohm): it
-overshoots by 6 to 9 % at the end of the soft start and dips as the doubler changes state at
-ACTIVE and during ACQUIRE. The plan's turn-on without overshoot is not met by this bench, and
-the loops lock during ACQUIRE on a tank that still moves. A trial of the plan's 3 us soft start
-with the present link (typical, 500 ohm, the CI deck run to 30 us, schematic) brought Ready from
-26.1 to 20.5 us, with the same ACTIVE and ACQUIRE lengths, but the amplitude overshot to 1.95 V
-(15 %) at 3.7 us; the bench keeps 10 us until the link's start is mended.
+With the earlier form of the present link (the drive a fixed gain times the set point, times
+the exponential of the whole PI output) the amplitude rang for about 6 us after the load step
+into 500 ohm (between 1.48 and 1.76 V), and between 10 us and Ready it moved between 1.35 and
+1.86 V: that drive's gain suited the loaded tank, about ten times what the open tank needs, so
+the drive started ten times too high and the integrator had to wind it down through the start. A 3 us start
+with it overshot to 1.95 V (15 %), so that bench kept a 10 us soft start.
+
+With the feed-forward of the tank's needs, the bounded trim and the 3 us start (typical, 500
+ohm, schematic, ``signoff sim``; the run before it, of the earlier link, in brackets): Ready at
+22.8 us (26.1), ACTIVE at 11.0 us, the 1.7 V window 5.1 us after Ready and the 1.5 V window 4.6
+us after its ramp, the run over at 50.2 us (59.8) in 26.6 minutes (31.0) with the two side by
+side. PCE, vout and VCR in both windows agree with the earlier run within 0.01 points and 0.2
+mV; the worst turn-off errors read 1.60 ns for MN (2.35) and 3.57 ns for MP (3.59). The start
+still overshoots a little: the cycle's amplitude reached 1.737 V at 10 us, dipped to 1.41 V when
+ACTIVE began, and rose again to 1.740 V (2.4 %) as Co finished charging; just after the load step it
+read 1.764 V, and it settled within 0.3 % 3.5 us
+later. At each ramp's end the amplitude fell about 3 % below its set point and came back in about 3
+us: on the stand-in the trim went low during the ramps, where Co carries part of the load. A feed-forward of that share
+(the drive's load part scaled by 1 + rl(Cs + 2Co)/2 times the set point's relative slope) was
+tried on the ideal-diode stand-in and overcorrected (the amplitude 5 % under its set point in
+the ramp into 500 ohm), so it was not kept.
 
 The peak and trough trackers have a 0.1 S slope with a 0.5 mV knee. Their first form (35 mA
 at a 2 mV knee) overshot each peak by 1 to 2 %, and the tank then sat that much below its set

@@ -198,7 +198,9 @@ Run time
 - **A 2 ns step moved the trim lock points.** Capping the trim bench's lock runs at 2 ns steps
   (typical, seed 1) saved a fifth of their CPU time but moved the steep PMOS turn-off lock point
   from -0.17 to -0.31 of its range and left two loops unsettled for a second pass. Cause: the
-  loops' held samples need the finer step. The lock runs keep their 0.5 ns steps.
+  loops' held samples need the finer step. A 1 ns cap (typical, seeds 1 and 2) took about 0.8 of the
+  first deck's CPU time but moved the steep PMOS turn-on lock point of seed 2 from +0.18 to -0.09
+  of its range, and the steep NMOS turn-on loop of both seeds gave no lock in the first pass. The lock runs keep their 0.5 ns steps.
 - **A start-up integrator frozen outside a band drifted.** On the ideal-diode stand-in, freezing
   the link's integrator while the error exceeded 5 % (to stop its wind-up during the 3 us start)
   left the proportional term alone holding the error outside the band, so the integrator never
