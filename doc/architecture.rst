@@ -362,8 +362,8 @@ above took 18 ms a step (283,817 steps in 84 minutes), so most of the difference
 machine's speed on the day. In a run of ``.ci/run`` on a clean clone of this bench, with an empty HOME
 and eight doubler runs side by side, only the typical run into 200 ohm finished (41.9 us, 72
 minutes); the other seven, the ss_cold runs among them (their sequence runs, and Ready came at
-30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. Until a CI run shows the whole-circuit
-runs inside the bench's 90 minutes, this stays open in ``signoff/pending``. With one job a
+30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. This stood open in ``signoff/pending``
+until the CI run below. With one job a
 core, CI started eight of the nine doubler runs at once on eight cores and the ninth when one of
 them ended, so its time was the shortest of those runs plus the ninth; a run that never readies
 therefore stops at 31 us. ``make check`` now passes ``-j`` one more than the cores, so that all
@@ -374,6 +374,38 @@ bench's 90 minutes. The trim bench's samples began as cores came free and then r
 at a time; 56 of 90 had begun after 124 minutes, so that run passed CI's 7200 s (its verdict
 was not read): on this machine, on that day, neither the whole-circuit runs nor the whole of CI
 fit.
+
+With the link's feed-forward and its 3 us start the runs are shorter (typical, into 500 ohm:
+50.2 us in place of 59.8 us, 26.6 minutes of CPU under ``signoff sim`` with one other run beside
+it). In a run of ``.ci/run`` on a clean clone of this bench (empty HOME, nine doubler runs started
+together on the 8 cores, the trim samples as cores came free), the whole took 5,143 s (86
+minutes) and ended SIGNOFF OPEN. The doubler runs took, from start to record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 200 ohm
+     - 500 ohm
+     - 2 kohm
+   * - tt
+     - 22 min (36.2 us)
+     - 35 min (50.2 us)
+     - 60 min (73.9 us)
+   * - ff_hot
+     - 21 min (33.7 us)
+     - 33 min (46.2 us)
+     - 61 min (71.8 us)
+   * - ss_cold
+     - 36 min (51.7 us)
+     - 45 min (59.2 us)
+     - 68 min (80.1 us)
+
+The trim samples ran from 23 to 71 minutes, and the block benches that signoff took up after
+them (loop, bias, passive, logic rail, turn-on sample, shifters, start-up, drivers) from 69 to 86
+minutes, the last few minutes on fewer cores than eight. That is inside
+CI's 90 minutes by four minutes on this machine on that day; a machine a tenth slower would
+pass them, and the step costs above show how much the speed moves from day to day.
 
 Load on the machine changes the time a great deal. One sample of the trim bench (typical, seed
 1) took 138 s alone, 245 to 251 s with eight copies side by side, and 373 to 412 s of CPU in

@@ -102,8 +102,9 @@ column names the test or run that covers it; where that test is not built yet, i
      - A 12 mV-a-cycle ramp ignores Cs; at 2 kohm MN then carries only reverse current.
      - breaks toff at 2 kohm
      - The bench ramps exponentially at 80 % of the rate at which the load pulls Cs + 2 Co
-       down at each amplitude. The receive link follows the ramp within 3 % at typical into
-       500 ohm (10 % under at the ramp's end with the earlier 1 ohm transmitter).
+       down at each amplitude. The receive link follows the ramp to about 3 % under its set
+       point at typical into 500 ohm (10 % under at the ramp's end with the earlier 1 ohm
+       transmitter).
      - ``doubler`` bench at 2 kohm; toff rows.
 
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.

@@ -110,7 +110,7 @@ Benches and measurements
   Ready (9.5 us before), and the tank follows the ramp to 1.5 V within 3 %; into 500 ohm the load
   step now rings for about 6 us and the first window comes 11.2 us after Ready (9.8 us before).
   Before Ready, with either link, the amplitude still overshoots by 6 to 9 % at the end of the
-  soft start and dips by up to 20 % as the doubler changes state: open.
+  soft start and dips by up to 20 % as the doubler changes state (the start-up overshoot below).
 - **Floating outputs read as a sequence.** With vout at 0.4 to 0.8 V nothing drives the
   sequencer's shifted outputs, and they float at about half of vout; with the faster link vout
   rose sooner, act, acq and ready read as high at 6 us, and the measurement reported that act
@@ -156,6 +156,16 @@ Benches and measurements
     by about 1.2 V for 10 us; each has a weak keeper once released.
 - **Slope sensors' mismatch.** Small weak-inversion mirrors gave the vlogic slope sensors ±50 %
   gain under mismatch; they are longer, and the falling dead band is a matched difference.
+- **No window at ss_cold into 200 ohm.** In the last local CI run the amplitude swung between
+  1.56 and 1.95 V after the load step, with a period of about six cycles, for the whole 20 us
+  hold, so no 1.7 V window opened and the turn-off rows had no lock there. At tt and ff_hot into
+  200 ohm the same link settled. Cause not isolated yet: the loaded tank answers fastest at 200
+  ohm, and at ss_cold the loop bench also found the PMOS turn-on loop unsettled before its kick,
+  so either the link's control or the channels' loops may be ringing. Open.
+- **A hold ended before its window.** At ss_cold into 2 kohm the bench's settle detector ended
+  the 1.5 V hold after 44 cycles, but no 20-cycle window in it passed the window's rules (11
+  starts rejected by drift, 4 by the energy rule), so vcr had no figure there. The detector
+  checks the cycle means only, not the energy rule. Open.
 
 Delay-loop benches
 ------------------
@@ -204,8 +214,18 @@ Run time
 - **A start-up integrator frozen outside a band drifted.** On the ideal-diode stand-in, freezing
   the link's integrator while the error exceeded 5 % (to stop its wind-up during the 3 us start)
   left the proportional term alone holding the error outside the band, so the integrator never
-  engaged again and the amplitude rose to 2.44 V (1.98 V with the present link). Not adopted:
-  the link and its 10 us soft start are unchanged, and the start-up overshoot stays open.
+  engaged again and the amplitude rose to 2.44 V (1.98 V with the link of the time). Not
+  adopted.
+- **A start-up overshoot from a drive sized for the load.** The link's drive was a fixed gain
+  times the set point, times the exponential of its PI output. The gain suited the tank loaded
+  by the doubler into 500 ohm, about ten times what the open tank needs, so every start began
+  ten times over-driven and the integrator had to wind the drive down while Co charged: with a
+  3 us start the amplitude overshot to 1.95 V, and the bench kept a 10 us soft start. Cause: a
+  feed-forward of the wrong tank. Fix: the drive now follows the tank's needs (the open tank's
+  share, and the load's share from the moment RL is connected), the integrator only trims, and
+  the trim is bounded during the passive start. With a 3 us start the typical run into 500 ohm
+  reached Ready at 22.8 us (26.1 before) with the amplitude at most 2.4 % over its set point
+  before Ready and 3.8 % just after the load step.
 
 Build
 -----

@@ -37,29 +37,28 @@ failed is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic; no block is drawn yet. Each cell names its run: **sim** is `signoff
-sim signoff/cocdoubler.toml BENCH --corner tt` of the present benches, **ci** the last local run
-of `.ci/run` on a clean clone of the present bench, **ci-1** the CI run of an earlier bench (fixed
-holds, a 1 ohm transmitter), which ended SIGNOFF FAIL because its pending list did not yet name
-its misses. Every miss is listed, with its best figure, in `signoff/pending`.
+Figures from the schematic; no block is drawn yet. Each figure comes from the last local run of
+`.ci/run` on a clean clone with an empty HOME (`signoff run`'s spec table, schematic), which
+ended SIGNOFF OPEN in 86 minutes on this project's 8-core machine. Every miss is listed, with
+its best figure, in `signoff/pending`.
 
 | Row | Limit | tt | ff_hot | ss_cold |
 |---|---|---|---|---|
-| doubling_typ, vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V (sim) | 2.81 V (ci-1) | no run finished (open) |
-| pce17 into 500 ohm | at least 80 % | 90.2 % (sim) | 88.5 % (ci-1) | no run finished (open) |
-| pce15 into 500 ohm | at least 80 % | 90.4 % (sim) | 89.8 % (ci-1) | no run finished (open) |
-| ready, 200 ohm to 2 kohm | at most 30 us | 26.1 us (ci, 200 ohm; sim, 500 ohm) | 23.4 us (ci, 200 ohm) | 30.2 us into 500 ohm (a rerun of the ci deck to 33 us, open) |
-| toff_n at 200 and 500 ohm | at most 3 ns | 1.31 ns (ci), 2.35 ns (sim) | 0.53 ns (ci, 200 ohm), 0.88 ns (ci-1) | open |
-| toff_p at 200 and 500 ohm | at most 3 ns | 2.27 ns (ci), 3.59 ns (sim, open) | 2.06 ns (ci, 200 ohm), 4.17 ns (ci-1, open) | open |
-| loop_pole_typ | at most 0.8 | 0.844 (ci-1, open) | | |
-| iq at 3.3 V | at most 300 uA | 94.1 uA (ci) | | |
+| doubling_typ, doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V | 2.850 V | 2.889 V |
+| pce17 into 500 ohm | at least 80 % | 90.2 % | 89.0 % | 91.1 % |
+| pce15 into 500 ohm | at least 80 % | 90.4 % | 89.0 % | 91.4 % |
+| vcr at 1.5 V into 2 kohm | at least 1.75 | 1.959 | 1.950 | no window (open) |
+| ready, every load | at most 30 us | 22.8 us | 20.5 us | 26.8 us |
+| toff_n at 200, 500, 2000 ohm | at most 3 ns | 0.50, 1.60, 6.75 ns (open) | 0.53, 0.52, 1.00 ns | no lock at 200 ohm, 3.75, 11.45 ns (open) |
+| toff_p at 200, 500, 2000 ohm | at most 3 ns | 2.32, 3.57, 4.58 ns (open) | 2.05, 3.17, 4.23 ns (open) | no lock at 200 ohm, 5.67, 5.45 ns (open) |
+| ACTIVE and ACQUIRE, every load | 16 and 64 cycles, each within 0.5 | 16.0, 64.0 | 16.0, 64.0 | 16.0, 64.0 |
+| loop_pole_typ | at most 0.8 | 0.844 (open) | | |
+| iq at 3.3 V | at most 300 uA | 94.1 uA | 88.7 uA (stretch row) | |
 
-The runs into 2 kohm have no figure on the present bench: none finished within the bench's 90
-minutes. In the local CI run nine doubler runs ran side by side on 8 cores, and only the two
-into 200 ohm finished (ff_hot in 65 minutes, tt in 69); on this machine the whole-circuit runs
-do not yet fit the bench's 90 minutes or CI's two hours, which `signoff/pending` holds open as
-`doubler_runtime`. That CI run is therefore not green: after 124 minutes its trim samples were
-still running, and its verdict was not read. iq is from the CI run before it.
+At ss_cold into 200 ohm the amplitude swung between 1.56 and 1.95 V after the load step, with a
+period of about six cycles, so no 1.7 V window opened and the turn-off rows have no lock
+there; at ss_cold into 2 kohm the 1.5 V window did not open within its hold. The trim rows
+have no statistic yet, because 12 of their 90 samples did not lock every loop.
 
 The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
 sequencer's bench are in the spec table that `make check` writes
