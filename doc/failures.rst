@@ -198,8 +198,10 @@ Run time
   finished in neither. Looser tolerances were tried again with the corrected link
   (``xtrtol`` 2, 3 and 7, ``reltol`` 2e-3, ``abstol`` with ``vntol``, Gear): each that saved
   time moved the gate edges by 1.6 to 3.3 ns, and over whole runs ``xtrtol`` 3 and 7 let vout
-  wander by up to 20 mV a cycle, so no window opened. Not fixed yet: the runs stand in
-  ``signoff/pending`` with the figures that finished.
+  wander by up to 20 mV a cycle, so no window opened. Fixed in the bench, not the tolerances:
+  the link's feed-forward and 3 us start (the start-up overshoot below) shortened every run, and
+  in the last local CI run all nine finished, the longest (ss_cold into 2 kohm, 80.1 us) in 68
+  minutes, and the whole of CI in 86 minutes.
 - **Device bypass moved the samples.** With ``.option bypass=1`` as well, the turn-on sample
   bench found the held sample of one sign over every step, and the controller current read
   135 uA instead of 97 uA. Bypass is off.
