@@ -348,6 +348,13 @@ turn-off error of MN from 1.70 to 2.86 ns; ``xtrtol=3`` took 48 minutes (73.4 us
 window at all: vout wandered by 20 mV from cycle to cycle at 1.7 V, where the bench's tolerance
 holds it within 1 mV. The loops' held samples need the tight tolerance, so it stays at 1.
 
+About 80 of the 815 steps of an active cycle (typical, 500 ohm, 18 to 20 us) fall in the 6 ns
+around the cycle boundary, where the link's detectors take and reset their peaks and the bench
+takes the cycle mean. On the ideal-diode stand-in, 2 ns detector pulses with slower switches
+(100 and 300 ohm in place of 10 ohm) saved 16 of 147 steps a cycle; the 300 ohm reset alone,
+with the 1 ns pulses, left the trackers short of a full reset and the amplitude control
+oscillated by 15 % with a period of about 6 us. The detectors are unchanged.
+
 CPU time recorded, schematic, ``signoff sim`` of the doubler bench at typical on this project's
 8-core machine, with the present link and holds and four other runs side by side: the run into
 200 ohm (41.9 us) took 55 minutes and the run into 500 ohm (59.8 us) 84 minutes; the run into
