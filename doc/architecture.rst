@@ -351,9 +351,9 @@ holds it within 1 mV. The loops' held samples need the tight tolerance, so it st
 About 80 of the 815 steps of an active cycle (typical, 500 ohm, 18 to 20 us) fall in the 6 ns
 around the cycle boundary, where the link's detectors take and reset their peaks and the bench
 takes the cycle mean. On the ideal-diode stand-in, 2 ns detector pulses with slower switches
-(100 and 300 ohm in place of 10 ohm) saved 16 of 147 steps a cycle; the 300 ohm reset alone,
-with the 1 ns pulses, left the trackers short of a full reset and the amplitude control
-oscillated by 15 % with a period of about 6 us. The detectors are unchanged.
+(100 and 300 ohm in place of 10 ohm) saved 16 of 147 steps a cycle; the slower switches alone,
+with the 1 ns pulses, made the amplitude control oscillate by about 3 % peak to peak with a
+period of about 6 us. The detectors are unchanged.
 
 CPU time recorded, schematic, ``signoff sim`` of the doubler bench at typical on this project's
 8-core machine, with the present link and holds and four other runs side by side: the run into
