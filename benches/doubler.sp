@@ -29,9 +29,10 @@ cocdoubler whole-circuit bench
 XDUT ac vout 0 ready cocdoubler
 
 * link, series capacitor and pin current
-* The link's trim is bounded at three times the open tank's drive: during the passive start it
-* charges Co quickly, yet cannot wind up far enough to carry the amplitude over its set point
-* when the doubler stops drawing. The load's share of the drive steps in when RL is connected.
+* The link's trim is bounded at 3 (in the transmitter branch's conductance, on top of the open
+* tank's 1.39), so the drive is at most about 3.2 times what the open tank needs: during the
+* passive start it charges Co quickly, yet cannot wind up far enough to carry the amplitude
+* over its set point when the doubler stops drawing. The load's share of the drive steps in when RL is connected.
 Xlink tank target take clear loaded link rl={rl} xmax=3
 Cs tank acs 47n
 Viac acs ac 0

@@ -53,8 +53,9 @@ Bamp amp 0 v=(v(hp)+v(hn))/2
 * w0*M/Rs*500/(w0*L2), 5.0. So the drive follows the set point with no integration, and a
 * load step is met at once. The trim integrates in proportion to the whole factor, a PI on
 * its logarithm, so that its loop gain does not move with the load.
-* kp 3 and ki 1e7/s: of the pairs swept on a stand-in doubler of ideal diodes into 200 ohm,
-* 500 ohm and 2 kohm, the one that settled vout (5 mV in 10 cycles) after the load step and
+* kp 3 and ki 1e7/s were swept with the earlier drive, which integrated its logarithm directly,
+* the same loop (d(ln g)/dt = ki*err): of the pairs tried on a stand-in doubler of ideal diodes
+* into 200 ohm, 500 ohm and 2 kohm, the one that settled vout (5 mV in 10 cycles) after the load step and
 * after a ramp at all three loads soonest; kp 8 with ki 3e7/s left a two-cycle limit cycle into
 * 200 ohm.
 .param kth={0.2e-6/20*500/l2} req={rl*0.9/(2*1.9*1.9)}

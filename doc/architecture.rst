@@ -188,7 +188,8 @@ and vcr 1.9, 61 ohm into 500 ohm), and a trim x that a PI control integrates fro
 error, in proportion to the whole factor so that its loop gain does not move with the load. An
 amplitude ramp therefore needs no integration, and the load step at Ready is met at once rather
 than integrated. The set point rises from zero over 3 us, as a transmitter turns on. The trim is
-bounded at three times the open tank's share: during the passive start the doubler clamps the
+bounded at 3 in those units, on top of the open tank's 1.39, so the drive is at most about 3.2
+times what the open tank needs: during the passive start the doubler clamps the
 tank while Co charges, and an unbounded trim wound up there and carried the amplitude over its
 set point once the doubler stopped drawing.
 
