@@ -7,12 +7,13 @@ import sys
 import numpy as np
 
 from . import rawfile
-from .measure import F0, cycle_amplitudes, transitions
+from .measure import F0, cycle_amplitudes, gate_pulses, transitions
 from .turnon import turn_on_events
 
 LOOPS = ["n_on", "n_off", "p_on", "p_off"]
 TURN_ON = {"n_on": ("n", "gn"), "p_on": ("p", "gp")}
-SIGNALS = ["time", "kick", "ac", "tank", "vout", "gn", "gp", *LOOPS]
+SIGNALS = ["time", "kick", "ac", "tank", "vout", "gn", "gp", *LOOPS, "soff_n", "soff_p"]
+SAMPLE_WINDOW = 20e-9
 POINTS_PER_CYCLE = 64
 TAIL_CYCLES = 8
 NOISE_FLOOR = 0.5e-3
@@ -173,6 +174,26 @@ class Response:
         return "no fit, deviation within the noise"
 
 
+# Turn-off sample timing
+
+def sample_residual(t, gate, sample, vout, on_high, start, end):
+    """Median of gate half-swing minus turn-off sample opening over turn-offs in start .. end."""
+    offs = gate_pulses(t, gate, vout, on_high)[:, 1]
+    offs = offs[(offs >= start) & (offs < end)]
+    _, openings = transitions(t, sample - vout / 2)
+    residuals = []
+    for off in offs:
+        near = openings[np.abs(openings - off) < SAMPLE_WINDOW]
+        if len(near) != 1:
+            raise LoopError(f"{len(near)} turn-off sample openings within "
+                            f"{SAMPLE_WINDOW * 1e9:.0f} ns of the turn-off at {off * 1e6:.4f} us")
+        residuals.append(off - near[0])
+    if len(residuals) < (end - start) * F0 / 2:
+        raise LoopError(f"only {len(residuals)} turn-offs between {start * 1e6:.3f} and "
+                        f"{end * 1e6:.3f} us")
+    return float(np.median(residuals))
+
+
 # Record
 
 def load(path):
@@ -247,7 +268,15 @@ def measure_record(s):
     if problems:
         raise LoopError("; ".join(problems))
     note(f"largest pole from {worst}")
-    return pole, settle
+
+    # Time each turn-off sample against its gate while locked
+    start, end = (locked - TAIL_CYCLES) / F0, locked / F0
+    residual = {side: sample_residual(t, s[gate], s[f"soff_{side}"], s["vout"], side == "n",
+                                      start, end)
+                for side, gate in (("n", "gn"), ("p", "gp"))}
+    note("gate half-swing after the turn-off sample opens: "
+         + ", ".join(f"{side} {value * 1e9:.3f} ns" for side, value in residual.items()))
+    return pole, settle, residual
 
 
 def main():
@@ -260,12 +289,14 @@ def main():
     try:
         signals = load(path)
         note(f"{len(signals['time'])} points to {signals['time'][-1] * 1e6:.4f} us")
-        pole, settle = measure_record(signals)
+        pole, settle, residual = measure_record(signals)
     except (OSError, rawfile.RawError, LoopError) as error:
         note(f"no figures: {error}")
         return 1
     print(f"pole = {pole:.4f}")
     print(f"settle_cycles = {settle}")
+    print(f"sample_residual_n_ns = {residual['n'] * 1e9:.3f}")
+    print(f"sample_residual_p_ns = {residual['p'] * 1e9:.3f}")
     return 0
 
 
