@@ -23,10 +23,11 @@ KICKS = ((40.3, 1), (85.3, -1))
 KICK_WIDTH = 10e-9
 FIRST = (41, 86)
 LOOPS = ["n_on", "n_off", "p_on", "p_off"]
-NAMES = ["time", "kick", "ac", "tank", "vout", "gn", "gp"] + LOOPS
+NAMES = ["time", "kick", "ac", "tank", "vout", "gn", "gp"] + LOOPS + ["soff_n", "soff_p"]
 VOUT = 2.7
 SWING = 1.6
 CONDUCTION = 25e-9
+RESIDUAL = {"n": 0.7e-9, "p": 1.3e-9}
 
 
 def response(poles, count):
@@ -55,7 +56,9 @@ def switching(t, swing):
     ons_p = (cycles + phase_p / (2 * math.pi)) / F0
     gn = VOUT * records.pulse_shape(t, ons_n, ons_n + CONDUCTION, edge=0.6e-9)
     gp = VOUT - VOUT * records.pulse_shape(t, ons_p, ons_p + CONDUCTION, edge=0.6e-9)
-    return ac, gn, gp
+    soff_n = VOUT * records.pulse_shape(t, ons_n, ons_n + CONDUCTION - RESIDUAL["n"], edge=0.3e-9)
+    soff_p = VOUT * records.pulse_shape(t, ons_p, ons_p + CONDUCTION - RESIDUAL["p"], edge=0.3e-9)
+    return ac, gn, gp, soff_n, soff_p
 
 
 def loop_record(responses, noise=0.1e-3, seed=3, swing=SWING, kicks=KICKS):
@@ -73,9 +76,10 @@ def loop_record(responses, noise=0.1e-3, seed=3, swing=SWING, kicks=KICKS):
     for cycle, sign in kicks:
         start = cycle / F0
         kick += sign * records.pulse_shape(t, [start], [start + KICK_WIDTH], edge=0.5e-9)
-    ac, gn, gp = switching(t, swing)
+    ac, gn, gp, soff_n, soff_p = switching(t, swing)
     columns = {"time": t, "kick": kick, "ac": ac, "tank": swing * np.cos(OMEGA * t),
-               "vout": np.full_like(t, VOUT), "gn": gn, "gp": gp}
+               "vout": np.full_like(t, VOUT), "gn": gn, "gp": gp, "soff_n": soff_n,
+               "soff_p": soff_p}
     cycle = np.floor(t * F0 - 0.2).astype(int)
     for index, name in enumerate(LOOPS):
         level = (index - 1.5) * 3e-3
@@ -150,9 +154,19 @@ class Record(unittest.TestCase):
     def assert_pole(self, responses, expected, delta=0.03):
         code, figures, log = self.measure(responses)
         self.assertEqual(code, 0, log)
-        self.assertEqual(sorted(figures), ["pole", "settle_cycles"])
+        self.assertEqual(sorted(figures), ["pole", "sample_residual_n_ns",
+                                           "sample_residual_p_ns", "settle_cycles"])
         self.assertAlmostEqual(figures["pole"], expected, delta=delta, msg=log)
         return figures
+
+    def test_sample_residual(self):
+        print("loop: each gate's half-swing 0.7 and 1.3 ns after its turn-off sample opens")
+        figures = self.assert_pole({"n_on": [([0.5], 30e-3), ([0.5], -30e-3)],
+                                    "n_off": [([0.6], -20e-3), ([0.6], 20e-3)],
+                                    "p_on": [([0.6], 40e-3), ([0.6], -40e-3)],
+                                    "p_off": [([0.5], 10e-3), ([0.5], -10e-3)]}, 0.6)
+        self.assertAlmostEqual(figures["sample_residual_n_ns"], 0.7, delta=0.02)
+        self.assertAlmostEqual(figures["sample_residual_p_ns"], 1.3, delta=0.02)
 
     def test_real_poles(self):
         print("loop: real poles, 0.7 the largest")
