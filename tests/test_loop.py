@@ -56,8 +56,8 @@ def switching(t, swing):
     ons_p = (cycles + phase_p / (2 * math.pi)) / F0
     gn = VOUT * records.pulse_shape(t, ons_n, ons_n + CONDUCTION, edge=0.6e-9)
     gp = VOUT - VOUT * records.pulse_shape(t, ons_p, ons_p + CONDUCTION, edge=0.6e-9)
-    soff_n = VOUT * records.pulse_shape(t, ons_n, ons_n + CONDUCTION - RESIDUAL["n"], edge=0.3e-9)
-    soff_p = VOUT * records.pulse_shape(t, ons_p, ons_p + CONDUCTION - RESIDUAL["p"], edge=0.3e-9)
+    soff_n = VOUT * records.pulse_shape(t, ons_n, ons_n + CONDUCTION - RESIDUAL["n"], edge=0.6e-9)
+    soff_p = VOUT * records.pulse_shape(t, ons_p, ons_p + CONDUCTION - RESIDUAL["p"], edge=0.6e-9)
     return ac, gn, gp, soff_n, soff_p
 
 
