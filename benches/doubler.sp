@@ -128,7 +128,7 @@ set num_threads=1
 * ngspice holds the truncation tolerance at 1 here because the sequencer's bridges are XSPICE
 * devices, and the loops' held samples need it: with set xtrtol=7 or 3 vout wandered by up to
 * 20 mV a cycle at 1.7 V and no 1.7 V window opened at typical into 500 ohm.
-save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(finish)
+save v(ac) i(viac) v(vout) i(vload) v(tank) v(xdut.gn) v(xdut.gp) v(ready) v(xdut.act) v(xdut.acq) v(target) v(finish) v(xdut.vok) v(xdut.rstn_l)
 stop when v(finish) > 0.5
 * steps of at most 2 ns: 0.5 ns gave the same gate edges within 0.1 ns on the first 20 us,
 * for 1.2 times the CPU time
@@ -144,8 +144,10 @@ let ready = v(ready)
 let act = v(xdut.act)
 let acq = v(xdut.acq)
 let target = v(target)
+let vok = v(xdut.vok)
+let rstn = v(xdut.rstn_l)
 set filetype=binary
-write doubler.raw ac iac vout iload tank gn gp ready act acq target
+write doubler.raw ac iac vout iload tank gn gp ready act acq target vok rstn
 let tstop = time[length(time)-1]*1e6
 echo "sim_end_us = $&tstop"
 rusage totaltime

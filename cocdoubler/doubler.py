@@ -9,15 +9,17 @@ import numpy as np
 from . import measure, rawfile
 from .measure import F0, MeasureError
 
-SIGNALS = ["time", "ac", "iac", "vout", "iload", "tank", "gn", "gp", "ready", "act", "acq", "target"]
+SIGNALS = ["time", "ac", "iac", "vout", "iload", "tank", "gn", "gp", "ready", "act", "acq", "target",
+           "vok", "rstn"]
 LEVELS = [("17", 1.7), ("15", 1.5), ("12", 1.2)]
 MINIMUM_CYCLES = 10
 
 
 def figure_names():
-    names = ["ready_us", "active_cycles", "acquire_cycles"]
+    names = ["vok_us", "release_us", "act_us", "acq_us", "ready_us", "active_cycles",
+             "acquire_cycles"]
     for tag, _ in LEVELS:
-        names += [f"pce{tag}_pct", f"vout{tag}_v", f"vcr{tag}", f"amp{tag}_v"]
+        names += [f"pce{tag}_pct", f"vout{tag}_v", f"vcr{tag}", f"amp{tag}_v", f"open{tag}_us"]
     return names + ["toff_n_ns", "toff_p_ns"]
 
 
@@ -50,7 +52,16 @@ def measure_record(s):
             missing[name] = str(error)
         return figures, missing
     note(f"act {t_act * 1e6:.4f} us, acq {t_acq * 1e6:.4f} us, ready {t_ready * 1e6:.4f} us")
-    figures["ready_us"] = t_ready * 1e6
+    figures["act_us"], figures["acq_us"], figures["ready_us"] = t_act * 1e6, t_acq * 1e6, t_ready * 1e6
+
+    # Ready's parts: vok after the passive charge, then the sequencer's reset release
+    for name, signal in (("vok_us", "vok"), ("release_us", "rstn")):
+        rises = measure.logic_rises(t, s[signal], s["vout"])
+        rises = rises[rises <= t_act]
+        if len(rises):
+            figures[name] = rises[-1] * 1e6
+        else:
+            missing[name] = f"{signal} does not rise before act"
     figures["active_cycles"], figures["acquire_cycles"] = measure.phase_lengths(t_act, t_acq, t_ready)
 
     # Conducting cycles of both diodes
@@ -62,7 +73,7 @@ def measure_record(s):
     # Windows in the holds
     locked = None
     for tag, level in LEVELS:
-        names = [f"pce{tag}_pct", f"vout{tag}_v", f"vcr{tag}", f"amp{tag}_v"]
+        names = [f"pce{tag}_pct", f"vout{tag}_v", f"vcr{tag}", f"amp{tag}_v", f"open{tag}_us"]
         spans = measure.holds(t, s["target"], level, t_ready)
         if not spans:
             for name in names:
@@ -84,7 +95,8 @@ def measure_record(s):
         note(f"window {level} V opens at cycle {first} ({window.start * 1e6:.4f} us)")
         if locked is None:
             locked = window.start
-        figures.update(zip(names, [window.pce, window.vout, window.vcr, window.amplitude]))
+        figures.update(zip(names, [window.pce, window.vout, window.vcr, window.amplitude,
+                                   (window.start - span[0]) * 1e6]))
 
     # Turn-off error after lock
     # The loops lock again after the load is switched in at Ready, so the first settled window

@@ -7,7 +7,7 @@ import numpy as np
 F0 = 6.78e6
 PERIOD = 1 / F0
 NAMES = ["time", "v(ac)", "i(iac)", "v(vout)", "i(iload)", "v(tank)", "v(gn)", "v(gp)",
-         "v(ready)", "v(act)", "v(acq)", "v(target)"]
+         "v(ready)", "v(act)", "v(acq)", "v(target)", "v(vok)", "v(rstn)"]
 
 
 def write_raw(path, columns, names=NAMES, binary=True, title="synthetic record"):
@@ -107,6 +107,7 @@ def doubler_record(errors_n=None, errors_p=None, rl=500.0, efficiency=0.85, phas
     """Cold start, Ready at cycle 100.3, then holds at 1.7, 1.5 and 1.2 V joined by ramps."""
     errors_n = errors_n or {}
     errors_p = errors_p or {}
+    t_vok, t_release = 12.3 * PERIOD, 18.3 * PERIOD
     t_act, t_acq, t_ready = 20.3 * PERIOD, 36.3 * PERIOD, 100.3 * PERIOD
     corners = [(0.0, 1.7), (200.0, 1.7), (220.0, 1.5), (320.0, 1.5), (340.0, 1.2), (end_cycle, 1.2)]
 
@@ -142,6 +143,8 @@ def doubler_record(errors_n=None, errors_p=None, rl=500.0, efficiency=0.85, phas
     act = vout * ramp_step(t, t_act)
     acq = vout * ramp_step(t, t_acq)
     ready = vout * ramp_step(t, t_ready)
+    vok = vout * ramp_step(t, t_vok)
+    rstn = 1.8 * ramp_step(t, t_release)
     return {"time": t, "v(ac)": ac, "i(iac)": iac, "v(vout)": vout, "i(iload)": iload,
             "v(tank)": tank, "v(gn)": gn, "v(gp)": gp, "v(ready)": ready, "v(act)": act,
-            "v(acq)": acq, "v(target)": target}
+            "v(acq)": acq, "v(target)": target, "v(vok)": vok, "v(rstn)": rstn}

@@ -43,11 +43,17 @@ class Doubler(unittest.TestCase):
         records.write_raw(self.folder / "doubler.raw", records.doubler_record(errors_n, errors_p))
         code, figures, log = run(self.folder)
         self.assertEqual(code, 0, log)
-        expected = {"ready_us": (100.3 / F0 * 1e6, 1e-3), "active_cycles": (16, 0.01),
+        expected = {"vok_us": (12.3 / F0 * 1e6, 1e-3), "release_us": (18.3 / F0 * 1e6, 2e-3),
+                    "act_us": (20.3 / F0 * 1e6, 1e-3), "acq_us": (36.3 / F0 * 1e6, 1e-3),
+                    "ready_us": (100.3 / F0 * 1e6, 1e-3), "active_cycles": (16, 0.01),
                     "acquire_cycles": (64, 0.01), "toff_n_ns": (2.5, 0.05), "toff_p_ns": (1.8, 0.05)}
         for tag, level in (("17", 1.7), ("15", 1.5), ("12", 1.2)):
             expected.update({f"pce{tag}_pct": (85.0, 0.2), f"vout{tag}_v": (1.8 * level, 5e-3),
                              f"amp{tag}_v": (level, 3e-3), f"vcr{tag}": (1.8, 5e-3)})
+        # The 1.7 V hold starts at Ready; vout settles by the window's rule in cycle 111
+        expected["open17_us"] = ((111 - 100.3) / F0 * 1e6, 1e-3)
+        for tag in ("15", "12"):
+            expected[f"open{tag}_us"] = (25 / F0 * 1e6, 15 / F0 * 1e6)
         self.assertEqual(sorted(figures), sorted(expected))
         for name, (value, tolerance) in expected.items():
             self.assertAlmostEqual(figures[name], value, delta=tolerance, msg=name)

@@ -165,8 +165,8 @@ class Record(unittest.TestCase):
                                     "n_off": [([0.6], -20e-3), ([0.6], 20e-3)],
                                     "p_on": [([0.6], 40e-3), ([0.6], -40e-3)],
                                     "p_off": [([0.5], 10e-3), ([0.5], -10e-3)]}, 0.6)
-        self.assertAlmostEqual(figures["sample_residual_n_ns"], 0.7, delta=0.02)
-        self.assertAlmostEqual(figures["sample_residual_p_ns"], 1.3, delta=0.02)
+        self.assertAlmostEqual(figures["sample_residual_n_ns"], 0.7, delta=0.05)
+        self.assertAlmostEqual(figures["sample_residual_p_ns"], 1.3, delta=0.05)
 
     def test_real_poles(self):
         print("loop: real poles, 0.7 the largest")

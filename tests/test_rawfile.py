@@ -98,8 +98,9 @@ class Garbled(unittest.TestCase):
     def test_bad_header_fails(self):
         path = self.write()
         data = path.read_bytes()
+        count = len(records.NAMES)
         for old, new in ((b"No. Points: 101", b"No. Points: lots"),
-                         (b"No. Variables: 12", b"No. Variables: 13"),
+                         (f"No. Variables: {count}".encode(), f"No. Variables: {count + 1}".encode()),
                          (b"Flags: real", b"Flags: odd"),
                          (b"\t3\tv(vout)", b"\t7\tv(vout)"),
                          (b"Binary:", b"Bin4ry:")):
