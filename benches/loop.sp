@@ -77,7 +77,7 @@ end
 
 * A step of at most 0.2 ns keeps the simulator's own timing jitter at the switch edges near
 * 0.015 ns; at 0.5 ns it reaches 0.15 ns, which is 10 to 15 mV of turn-on sample.
-save v(ac) v(tank) v(vout) v(gn) v(gp) v(kick) v(xcn.han) v(xcn.hbn) v(xcn.haf) v(xcn.hbf) v(xcp.han) v(xcp.hbn) v(xcp.haf) v(xcp.hbf) v(xcn.xs.soff) v(xcp.xs.soff)
+save v(ac) v(tank) v(vout) v(gn) v(gp) v(kick) v(xcn.han) v(xcn.hbn) v(xcn.haf) v(xcn.hbf) v(xcp.han) v(xcp.hbn) v(xcp.haf) v(xcp.hbf) v(xcn.xs.soff) v(xcp.xs.soffb)
 tran 0.2n $&tend 0 0.2n
 let ac = v(ac)
 let tank = v(tank)
@@ -90,7 +90,7 @@ let n_off = v(xcn.haf) - v(xcn.hbf)
 let p_on = v(xcp.han) - v(xcp.hbn)
 let p_off = v(xcp.haf) - v(xcp.hbf)
 let soff_n = v(xcn.xs.soff)
-let soff_p = v(xcp.xs.soff)
+let soff_p = v(vout) - v(xcp.xs.soffb)
 set filetype=binary
 write loop.raw ac tank vout gn gp kick n_on n_off p_on p_off soff_n soff_p
 .endc
