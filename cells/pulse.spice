@@ -1,6 +1,6 @@
 * channel pulse generator
 
-.subckt pulse cmp gs en nb out sel selb son sonb shon shonb soff soffb shoff shoffb vdd vss
+.subckt pulse cmp gs en nb out sel selb son sonb shon shonb soffb shoff shoffb vdd vss
 
 * block after every turn-off, 50 ns
 XI1 ob dblk nb vdd vss dly50
@@ -40,12 +40,9 @@ XI16 dsh dshb vdd vss inv
 XG7 sd4 dshb shonb vdd vss nand2
 XI17 shonb shon vdd vss inv
 
-* turn-off sample tracks ac while the switch conducts, until the command drops
-XG8 gs od soffb vdd vss nand2
-XI18 soffb soff vdd vss inv
-
 * turn-off share, about 6 ns, two gates after the sample has opened
-XI19 sd3 fd4 vdd vss inv
+* The turn-off sample itself is timed from the switch's gate in the sensing block.
+XI19 soffb fd4 vdd vss inv
 XI20 fd4 fd5 vdd vss inv
 XI21 fd5 dfs nb vdd vss dly5
 XI22 dfs dfsb vdd vss inv

@@ -31,7 +31,17 @@ XGS2 gsr vg vss vss sky130_fd_pr__nfet_g5v0d10v5 W=0.42 L=4 ad=0.12 as=0.12 pd=1
 XGS3 gsr gsb vdd vss inv
 XGS4 gsb gs vdd vss inv
 
+* turn-off sample, tracking while MP's gate is below half its swing
+* Timed from the gate, not the command, so that the loop zeroes the current where MP opens. The
+* first stage's 3:1 ratio puts its trip near half the swing; soffb opens the sample near vout.
+XOF1 soffx vg vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XOF2 soffx vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOF3 soffb soffx vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOF4 soffb soffx vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XOF5 soff soffb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XOF6 soff soffb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
 * pulses
-XP cmp gs en nb out sel selb son sonb shon shonb soff soffb shoff shoffb vdd vss pulse
+XP cmp gs en nb out sel selb son sonb shon shonb soffb shoff shoffb vdd vss pulse
 
 .ends sense_p
