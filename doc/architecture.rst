@@ -102,10 +102,14 @@ sample. The capacitors sample against the reference and are shared with their bo
   comparator's command, before the driver has brought the gate to threshold. It then holds
   ``ac`` just before conduction: positive (NMOS) if the switch is early, the body diode's
   voltage if it is late.
-- The turn-off sample tracks ``ac`` while the switch conducts and opens four gate delays after
-  the command drops, while the switch is still on. It then holds -Ron*i, which is linear in
-  the turn-off error and has the same scale as the comparator's threshold, so the loop gain does
-  not depend on the slope.
+- The turn-off sample tracks ``ac`` while the switch's gate is past half its swing, and opens
+  two inverters after the gate falls through half its swing (MN) or rises through it (MP). The
+  first inverter's 3:1 ratio puts its trip near half the swing. The loop therefore zeroes the
+  current where the switch opens, whatever the driver's delay. It holds -Ron*i with a little of
+  the swing that follows the opening, both linear in the turn-off error. In the loop bench at
+  typical (1.5 V into 500 ohm, schematic) the gate crossed half its swing 0.37 ns (MN) and
+  0.43 ns (MP) before the sample opened; the bench prints this as ``sample_residual_n_ns`` and
+  ``sample_residual_p_ns``.
 
 The pulse generator also makes a 10 ns minimum on-time and a 50 ns block after every turn-off,
 which masks the comparator so that the switch closes once a cycle. The masked output of the
@@ -151,10 +155,11 @@ low in the ``vout`` domain while ``vok`` is low.
 Departures from the plan
 ------------------------
 
-- The turn-off sample opens on the command edge, not as a 2 ns pulse at the gate's falling
-  edge. A detector on the gate, with its logic, opened the sample only after the switch was
-  off, so it held the body diode's or the reverse current's voltage and the loop worked as a
-  bang-bang control.
+- The turn-off sample is a tracking sample that opens at the gate's edge, not a 2 ns pulse. An
+  earlier detector at the gate's threshold, four gates ahead of the sample switches, opened the
+  sample only after the switch was off, so it held the body diode's or the reverse current's
+  voltage and the loop worked as a bang-bang control. The detector at half the swing, two
+  stages ahead of the switches, opens it within half a nanosecond of the gate's half swing.
 - The turn-on sample is timed from the comparator's command, inside the channel, not from a
   buffer stage of the driver, because the channel's ports do not reach the driver. The four gate
   delays are shorter than the driver's delay to threshold at every corner.

@@ -23,6 +23,19 @@ Channels
 - **PMOS turn-on loop at half the cycle rate.** With a 2/2 um NMOS control device the loop gain
   was above the stable limit of the two-pole loop and the held sample changed sign every cycle.
   The control device is now 1/4 um.
+- **Turn-off sample ahead of the switch's opening.** Timed four gates after the command, the
+  turn-off sample opened before the driver had turned the switch off at ss_cold, and after it
+  at typical, so the lock point moved with the driver's delay. With 19 mA of reverse current at
+  MP's opening in the typical run into 500 ohm (1.7 V), toff_p read 3.1 to 4.5 ns at every load.
+  The sample is now timed from the switch's own gate at half its swing.
+- **Turn-off amplifiers' gain.** At lock the loop bench (typical, schematic) held -1.9 mV
+  (NMOS) and -4.1 mV (PMOS) of turn-off sample, where the integrating amplifier's output had
+  come to rest away from its balance point: about 1.3 ns of turn-off error at 500 ohm, and four
+  times that at 2 kohm. The turn-off amplifiers' mirrors and outputs went to L 8 um, and the
+  held differences fell to -0.7 and -1.4 mV. The same change on the turn-on amplifiers made the
+  PMOS turn-on loop ring at 100 to 200 mV for 30 cycles after the preset, because its leak had
+  damped the PMOS pair's coupling through the tank; those keep L 2 um, and the PMOS turn-on
+  amplifier now runs on a quarter of the NMOS one's current (pole 0.865 at tt, loop bench).
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
