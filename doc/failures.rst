@@ -23,11 +23,12 @@ Channels
 - **PMOS turn-on loop at half the cycle rate.** With a 2/2 um NMOS control device the loop gain
   was above the stable limit of the two-pole loop and the held sample changed sign every cycle.
   The control device is now 1/4 um.
-- **Turn-off sample ahead of the switch's opening.** Timed four gates after the command, the
-  turn-off sample opened before the driver had turned the switch off at ss_cold, and after it
-  at typical, so the lock point moved with the driver's delay. With 19 mA of reverse current at
-  MP's opening in the typical run into 500 ohm (1.7 V), toff_p read 3.1 to 4.5 ns at every load.
-  The sample is now timed from the switch's own gate at half its swing.
+- **Turn-off sample timed from the command.** Timed four gates after the command, the
+  turn-off sample's opening depended on the driver's delay and on its own slow switch drive:
+  in the loop bench at typical it opened 0.63 ns after both gates had crossed half their swing,
+  and the held samples did not reach zero (below). toff_p read 2.3 to 4.6 ns late at typical in
+  the last local CI run. The sample is now timed from the switch's own gate at half its swing,
+  through drivers sized for the sample switches.
 - **Turn-off amplifiers' gain.** At lock the loop bench (typical, schematic) held -1.9 mV
   (NMOS) and -4.1 mV (PMOS) of turn-off sample, where the integrating amplifier's output had
   come to rest away from its balance point: about 1.3 ns of turn-off error at 500 ohm, and four
