@@ -60,6 +60,10 @@ Chold vmean 0 1p
 
 * quiet while the cycle mean is within 4 mV of its values 3, 6 and 9 cycles before (the window's
 * rule allows a spread of 5 mV over 10 cycles); each delay line is matched at both ends
+* Into 2 kohm the window's energy rule is the tighter one (Co's energy change within 1 % of
+* the output's over 20 cycles, about 4.3 mV of vout at 1.5 V), so the bound there is 9/20 of
+* that change and scales with vout.
+.param quiet_share={0.01*20*9/20/(f0*rl*10n)}
 Bline vline 0 v=v(vmean)
 Rline3 vline in3 50
 Tline3 in3 0 out3 0 z0=50 td={3/f0}
@@ -70,7 +74,7 @@ Rend6 out6 0 50
 Rline9 vline in9 50
 Tline9 in9 0 out9 0 z0=50 td={9/f0}
 Rend9 out9 0 50
-Bquiet quiet 0 v=max(max(abs(v(vmean)-2*v(out3)), abs(v(vmean)-2*v(out6))), abs(v(vmean)-2*v(out9))) < 4m ? 1 : 0
+Bquiet quiet 0 v=max(max(abs(v(vmean)-2*v(out3)), abs(v(vmean)-2*v(out6))), abs(v(vmean)-2*v(out9))) < min(4m, {quiet_share}*v(vmean)) ? 1 : 0
 
 * hold timers in us: time at each level after Ready, quiet time there, and time since it settled
 * The quiet timers are not cleared while the mean is being taken, when vmean moves.
