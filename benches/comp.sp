@@ -64,7 +64,7 @@ let half = vsupply/2
 save v(ac_non) v(ac_noff) v(ac_pon) v(ac_poff) v(cmp_non) v(cmp_noff) v(cmp_pon) v(cmp_poff) v(vdd) vnon#branch vnoff#branch vpon#branch vpoff#branch
 
 * find the thresholds on a ramp of 0.2 mV/ns
-* The comparator's own delay moves each by about 2 mV, a tenth of the overdrive.
+* Each moves by 0.2 mV a nanosecond of the comparator's own delay, about 1 mV at 5 ns.
 tran 0.5n $&tend
 meas tran tn_on find v(ac_non) when v(cmp_non)=$&half rise=1
 meas tran tn_off find v(ac_noff) when v(cmp_noff)=$&half fall=1
@@ -103,8 +103,8 @@ let comp_delay_p_ns = max(comp_delay_p_on_ns, comp_delay_p_off_ns)
 print comp_delay_n_on_ns comp_delay_n_off_ns comp_delay_p_on_ns comp_delay_p_off_ns
 print comp_delay_n_ns comp_delay_p_ns
 
-* supply current, the highest of the settled windows 100 mV short of the threshold and at both
-* far levels
+* take the supply current as the highest of the settled windows 100 mV short of the threshold
+* and at both far levels
 * Held 20 mV past the threshold, x sits partway and the first inverter conducts, so that window
 * is printed apart.
 let i_non = -vnon#branch
