@@ -37,6 +37,20 @@ Channels
   PMOS turn-on loop ring at 100 to 200 mV for 30 cycles after the preset, because its leak had
   damped the PMOS pair's coupling through the tank; those keep L 2 um, and the PMOS turn-on
   amplifier now runs on a quarter of the NMOS one's current (pole 0.865 at tt, loop bench).
+- **Comparator delay at ss_cold, and a push-pull comparator not yet adopted.** The comparator
+  bench (20 mV overdrive, schematic) gave the fixed-current comparators 2.4 ns (NMOS) and 2.7 ns
+  (PMOS) at tt but 46.4 ns for the PMOS one at ss_cold. There the input transistor's gate sits
+  near half the supply, where both devices of the reference select are nearly off, so the input
+  step couples into the gate through the transistor's own capacitance and the threshold follows
+  the input until the gate recovers. Two push-pull comparators were tried, each with a twin of
+  the input device that feeds a fold current mirrored back onto the output node. With a 4/0.5 um
+  pair the turn-off edge took 5.3 ns (NMOS) and 6.4 ns (PMOS) at tt, because the pair saturated
+  deeply on the idle side. With a 1/0.5 um pair it took 3.9 and 4.2 ns at tt and 12.4 ns (PMOS)
+  at ss_cold; three select gates in parallel brought that to 9.3 ns and 50 fF on the gate to
+  8.4 ns, each sharing charge between the two references at every change of state. That
+  comparator also raised the controller current from 94.1 to 138.1 uA at tt, and its small pair
+  raised the offset spread over two trim samples from 21.7 to 36.0 mV (NMOS). It was not taken;
+  the select's drive at ss_cold is the cause to mend first.
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
