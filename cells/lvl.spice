@@ -18,19 +18,26 @@ Xn2 s inb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58
 Xp1 sb s vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xp2 s sb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* output NOR of sb and vokb
-Xoa oa sb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xob out vokb oa vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xoc out sb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xod out vokb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* output NOR of sb and vokb, with a MIM to vss
+* While vout is below the thresholds every node here floats, and out sits where its
+* capacitances to vdd and vss divide vout. Without the MIM that was about half, so the outputs
+* rose with vout until vokb took hold near 1 V. The NOR is twice as wide to drive the MIM.
+Xoa oa sb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xob out vokb oa vdd sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xoc out sb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xod out vokb vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xoh out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 .ends lvl_up
 
 .subckt lvl vdd vl vss vok vref clk clk_l rstn_l act_l acq_l ready_l act acq ready
 
 * vok inverted on vout
+* The MIM lifts vokb with vdd while vok is still undriven, so that Xob is off and Xod on
+* before the inverter can act.
 Xvp vokb vok vdd vdd sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvn vokb vok vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.15 as=0.15 pd=1.58 ps=1.58
+Xvc vdd vokb sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * up-shifters
 Xact vdd vl vss vokb act_l act lvl_up

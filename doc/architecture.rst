@@ -117,7 +117,10 @@ Sequence
 ``vok`` (vout above 1.80 V, below 1.65 V) enables the comparators and, through the level
 shifters, releases the sequencer's reset once ``vl`` is good and about 0.6 us has passed, so
 that the clock runs while the flip-flops are still held. ``act``, ``acq`` and ``ready`` are held
-low in the ``vout`` domain while ``vok`` is low.
+low in the ``vout`` domain while ``vok`` is low. That hold must also work from ``vout`` = 0,
+before any device conducts. Each output therefore has a MIM capacitor to ``vss``, which keeps
+its share of a rising ``vout`` small, and the inverted ``vok`` has one from ``vout``, so that
+the output's pull-down is the first device to conduct.
 
 .. list-table::
    :header-rows: 1

@@ -67,6 +67,15 @@ Level shifters and sequencer
   clock edge and no reset edge while reset was low, and the flip-flops stayed unknown; ``act``
   never rose. The reset release is now delayed by about 0.6 us after vok and vl-good, so the
   clock runs while reset is held.
+- **Outputs lifted by a rising vout.** In the whole-circuit run at ss_cold into 500 ohm (doubler
+  bench, schematic, the local CI run of the link's feed-forward), ``acq`` reached 0.69 V,
+  ``ready`` 0.52 V and ``act`` 0.48 V as vout passed 0.97 V, before ``vok`` existed. At typical
+  ``acq`` reached 0.52 V. Below the thresholds every node of the output NOR floats, and each
+  output sat where its capacitances to vout and to vss divided vout, about half, until vokb took
+  hold near 1 V. The power-up row missed it because its 100 ns ramp to 3.3 V turns vokb on at
+  once. Each output now has a 5 by 5 um MIM capacitor to vss, with the NOR twice as wide, and
+  vokb a 4 by 4 um one from vout. On the ramp bench's circuit the highest output before ``vok``
+  fell from 0.82 V to 0.19 V at ss_cold (schematic).
 - **Clock counted twice.** An ``adc_bridge`` with a 0.6 to 1.2 V band passes every edge through
   X, and the Verilog counts 0 to X and X to 1 as two rising edges, so ACTIVE and ACQUIRE lasted 8
   and 32 cycles. Both thresholds are now 0.9 V.
