@@ -107,6 +107,80 @@ column names the test or run that covers it; where that test is not built yet, i
        transmitter).
      - ``doubler`` bench at 2 kohm; toff rows.
 
+Review of the first landing
+---------------------------
+
+A review of the first landing read the cells, the benches, the local CI run's records and the
+open items, and ran the typical whole-circuit bench on a fresh clone. Its cases and the state of
+each are below. Where a case is still open, its row is in ``signoff/pending`` with its best
+figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Fix taken
+     - Test or run, and state
+   * - L1
+     - The comparators are one common-gate transistor against a fixed current, so the output
+       node slews at a fixed rate whatever the overdrive.
+     - Comparator bench added. Two push-pull comparators were tried and not taken (slower at tt,
+       46 % more controller current, wider offset spread); the PMOS comparator's 46 ns at
+       ss_cold comes from its reference select, which is the first thing to mend.
+     - ``comp`` bench, rows ``comp_delay_n`` and ``comp_delay_p`` (at most 6 ns at 20 mV) and
+       ``comp_i_n``, ``comp_i_p``. Open: ``comp_delay_p`` at ss_cold.
+   * - L2
+     - act, acq and ready float up to 50 to 73 % of vout while vout passes 1 V, before vok can
+       exist.
+     - Each up-shifter output has a MIM capacitor to vss and the inverted vok one from vout,
+       so that the output's pull-down is the first device to conduct.
+     - ``lvl_ramp`` bench (vout ramps from 0 shaped like the whole circuit's, 1 us and 100 us),
+       row ``lvl_ramp``: at most 0.19 V (ss_cold), against 0.82 V before.
+   * - L3
+     - Ready late at ss_cold, about 9 us of it the bench's own 10 us set-point ramp.
+     - The link starts with a 3 us ramp and a drive that follows the tank's needs. The doubler
+       bench prints each part of Ready: ``vok_us``, ``release_us``, ``act_us``, ``acq_us`` and
+       ``ready_us``.
+     - ``ready`` at every corner and load (20.5 to 26.8 us in the last local CI run).
+   * - L4
+     - Turn-off error at light load: about 2 mV/ns at 2 kohm against amplifier offset, charge
+       injection and ripple.
+     - The turn-off amplifiers' DC gain is four times higher, which cut the held difference at
+       lock from -1.9 to -0.7 mV (NMOS) and -4.4 to -2.0 mV (PMOS), and the sample is timed from
+       the gate (L5).
+     - ``toff_n`` and ``toff_p`` at every load and corner.
+   * - L5
+     - The turn-off sample is timed from the command, so the lock point moves with the driver.
+     - The sample opens two inverters after the gate crosses half its swing.
+     - ``loop`` bench prints ``sample_residual_n_ns`` and ``sample_residual_p_ns`` (-0.37 and
+       -0.43 ns at tt, schematic).
+   * - L6
+     - Windows that never open: the 1.5 V window at typical into 500 ohm, and at ss_cold into
+       2 kohm, where the bench's settle detector ended the hold before Co's energy settled.
+     - Peak trackers, a drive that follows the tank, holds that end 24 cycles after the bench
+       sees vout settle; into 2 kohm that detector uses the window's energy rule. The doubler
+       bench prints each window's opening time in its hold (``open17_us``, ``open15_us``).
+     - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
+   * - L7
+     - Numerical spread of about 1 ns in toff between step caps of 0.5 and 2 ns.
+     - Not yet run at half the step cap.
+     - Open.
+   * - L8
+     - The trim bench feeds the channels from ideal 2 uA sinks, and 12 of 90 samples gave no
+       figure.
+     - See the trim bench in the architecture document.
+     - Trim rows over all 30 samples at every corner.
+   * - L9
+     - A drawn channel_n hides the sub-blocks that the trim and turn-on sample benches build.
+     - Not yet drawn.
+     - Open.
+   * - L10
+     - Run time: nine single-threaded doubler runs take CI to 75 to 86 minutes.
+     - Not yet changed.
+     - CI wall time, measured once at the end of each change.
+
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.
 
 .. list-table::

@@ -87,6 +87,10 @@ Bias, start-up and logic rail
 Level shifters and sequencer
 ----------------------------
 
+- **Start-up detector early on a fast ramp (open).** On the ``lvl_ramp`` bench's vout ramp
+  shaped like the whole circuit's, at ff_hot, ``vok`` rose at 1.668 V, below the 1.75 V bound
+  that the start-up bench holds on its own slower ramp. The cause is not yet found.
+
 - **Reset lifted through gate capacitance.** rstn_l floated while vl was near 0 V and rose by
   up to 0.3 V at ss -40 C; a 32 fF MIM capacitor holds it.
 - **Reset released with vref absent.** Under a fast ramp the detector's nodes started at 0 V and
