@@ -18,9 +18,9 @@ cocdoubler delay-loop bench
 .param vsup={tank_vout(vamp)} itank={tank_itank(vamp)} phase={tank_phase(vamp)}
 .param iinit={tank_iinit(vamp)} vc0={tank_vc0(vamp)}
 
-* kick sizes, as steps of each control voltage on its 2 pF integrating capacitor
+* kick sizes, as steps of each control voltage on its 5 pF integrating capacitor
 * The turn-on ones are about 1 ns of turn-on error, from the turn-on sample bench's steps.
-.param wkick=10n cint=2p
+.param wkick=10n cint=5p
 .param kick_n_on=60m kick_n_off=50m kick_p_on=40m kick_p_off=50m
 .csparam tend={tend}
 .csparam vamp={vamp}

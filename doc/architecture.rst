@@ -86,7 +86,7 @@ and the turn-off range about -0.2 V to +0.2 V, at tt.
 
 Each offset source is a control transistor in series with a current-limiting mirror, so its
 current runs from zero to a fixed maximum (10 uA turn-on, 8 uA turn-off). The error amplifier
-integrates on 2 pF at the control transistor's gate. While ``acq`` is low, the gate is preset to
+integrates on 5 pF at the control transistor's gate. While ``acq`` is low, the gate is preset to
 a replica's gate voltage at 0.25 uA, the low end of the range: the latest turn-on and the
 earliest turn-off, both of which leave only body-diode conduction.
 

@@ -37,6 +37,12 @@ Channels
   PMOS turn-on loop ring at 100 to 200 mV for 30 cycles after the preset, because its leak had
   damped the PMOS pair's coupling through the tank; those keep L 2 um, and the PMOS turn-on
   amplifier now runs on a quarter of the NMOS one's current (pole 0.865 at tt, loop bench).
+- **Loop poles above 0.8 after the gate-timed sample.** Sampling at the switch's opening raised
+  the turn-off loops' gain, and with the leak gone every loop's pole pair sat at 0.83 to 0.87
+  at tt. Degenerating the turn-off amplifiers' pairs (twice lower gm) gave 0.851 but doubled
+  the PMOS held difference at lock, to -5.9 mV, because the DC gain fell with the gm. The
+  integrating capacitors went from 2 pF to 3.5 pF (0.838), then to 5 pF for all four loops:
+  0.789 at tt and 0.816 at ss_cold (loop bench, schematic), with the DC gain unchanged.
 - **Comparator delay at ss_cold, and a push-pull comparator not yet adopted.** The comparator
   bench (20 mV overdrive, schematic) gave the fixed-current comparators 2.4 ns (NMOS) and 2.7 ns
   (PMOS) at tt but 46.4 ns for the PMOS one at ss_cold. There the input transistor's gate sits
