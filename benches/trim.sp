@@ -21,12 +21,9 @@ cocdoubler offset-source trim bench
 .csparam tend={tend}
 .csparam midsupply={vdd/2}
 
-* held supply, the doubler's output, and each channel's 2 uA reference
-* The bias cell's own benches hold its current to 2 uA within 30 %. Ideal sinks stand in for it,
-* because its loop takes hundreds of Newton iterations at each DC point of the sweeps.
+* held supply, the doubler's output, and the bias block's reference currents
 Vsup vout 0 {vsup}
-Iibn ibn 0 2u
-Iibp ibp 0 2u
+Xbias vout 0 vref ibn ibp ib_su ib_vl bias
 
 * NMOS channel, wired as channel_n with its loop controls brought out
 Xsn ac 0 vout 0 ibn en gn outn ctlonn ctloffn hann hbnn hafn hbfn nbn sense_n

@@ -25,14 +25,14 @@ SOURCES = [
     ("p_on", "p", "xsp.ron", "ctlonp"),
     ("p_off", "p", "xsp.roff", "ctloffp"),
 ]
-RANGE_VECTORS = ["v(sweep)", "v(vout)", "v(ibn)", "v(ibp)"] + [f"v({node})" for _, _, node, _ in SOURCES]
-LOCK_VECTORS = ["v(vout)", "v(ac)", "v(gn)", "v(gp)"] + [f"v({node})" for _, _, node, _ in SOURCES] + \
+RANGE_VECTORS = ["v(sweep)", "v(vout)", "v(vref)", "v(ibn)", "v(ibp)"] + [f"v({node})" for _, _, node, _ in SOURCES]
+LOCK_VECTORS = ["v(vout)", "v(ac)", "v(gn)", "v(gp)", "v(vref)"] + [f"v({node})" for _, _, node, _ in SOURCES] + \
     [f"v({control})" for _, _, _, control in SOURCES]
 SAVED = list(dict.fromkeys(RANGE_VECTORS + LOCK_VECTORS + ["v(xsn.cmp)", "v(xsp.cmp)"]))
 
 FIT_FIRST = 8
 FIT_CYCLES = 16
-PASSES = 3
+PASSES = 6
 POLE_LIMIT = 1.0
 RESIDUAL_LIMIT = 0.02
 MINIMUM_GAIN = 0.02
@@ -45,6 +45,8 @@ APPROACH_FAR = 0.3
 APPROACH_NEAR = 0.1
 TRIP_RESOLUTION = 1e-3
 BIAS_COMPLIANCE = 0.5
+# vref of a running bias block, wider than its own row so that only a stopped core trips it
+VREF_RUNNING = (1.0, 1.4)
 LOG_ERRORS = re.compile(r"^\s*error\b|aborted|timestep too small|singular matrix", re.IGNORECASE)
 
 
@@ -168,11 +170,22 @@ def bisected_trip(below, above, low, high, supply, high_below):
 
 
 def compliance(level):
-    """Check that the ideal bias sink leaves the real bias's output device in saturation."""
+    """Check that a channel's bias input leaves the bias block's output device in saturation."""
     lowest = float(np.min(level))
     if not lowest > BIAS_COMPLIANCE:
         raise MeasureError(f"bias input at {lowest:.3f} V, below the {BIAS_COMPLIANCE} V that the bias "
                            "output needs")
+
+
+def bias_running(vref):
+    """Check that the bias block is on its working point and not on its zero-current one."""
+    low, high = VREF_RUNNING
+    vref = np.asarray(vref, dtype=float)
+    if vref.size == 0 or not np.all(np.isfinite(vref)):
+        raise MeasureError("vref is missing or garbled")
+    if vref.min() < low or vref.max() > high:
+        raise MeasureError(f"vref spans {np.min(vref):.3f} to {np.max(vref):.3f} V, outside {low} to {high} V, "
+                           "so the bias block is not running")
 
 
 # Records
@@ -188,7 +201,8 @@ def load(path, names):
 
 def load_ranges(folder, tag):
     nodes = [node for _, _, node, _ in SOURCES]
-    sweep = load(folder / f"{tag}-range.raw", ["sweep", "vout", "ibn", "ibp"] + nodes)
+    sweep = load(folder / f"{tag}-range.raw", ["sweep", "vout", "vref", "ibn", "ibp"] + nodes)
+    bias_running(sweep["vref"])
     compliance(sweep["ibn"])
     compliance(sweep["ibp"])
     ranges = {}
@@ -202,9 +216,10 @@ def measure_edge(folder, tag):
     """Lock point of every source in one record, the reason for each that cannot be taken, and the
     controls' last levels."""
     ranges = load_ranges(folder, tag)
-    names = ["time", "vout", "gn", "gp"] + [node for _, _, node, _ in SOURCES] + \
+    names = ["time", "vout", "vref", "gn", "gp"] + [node for _, _, node, _ in SOURCES] + \
         [control for _, _, _, control in SOURCES]
     record = load(folder / f"{tag}.raw", names)
+    bias_running(record["vref"])
     t = record["time"]
     count = int(np.floor(t[-1] * F0))
     if count < FIT_FIRST + FIT_CYCLES:

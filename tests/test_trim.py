@@ -223,10 +223,18 @@ class Draw(unittest.TestCase):
 
 class Compliance(unittest.TestCase):
     def test_bias_input_headroom(self):
-        print("compliance: bias sink headroom")
+        print("compliance: bias output headroom")
         trim.compliance(np.array([1.93, 1.92, 1.94]))
         with self.assertRaises(MeasureError):
             trim.compliance(np.array([1.93, 0.31, 1.94]))
+
+    def test_stopped_bias_fails(self):
+        print("compliance: bias block running")
+        trim.bias_running(np.array([1.19, 1.18, 1.2]))
+        with self.assertRaises(MeasureError):
+            trim.bias_running(np.array([1.19, 0.02, 1.2]))
+        with self.assertRaises(MeasureError):
+            trim.bias_running(np.array([]))
 
 
 class Edge(unittest.TestCase):
@@ -242,7 +250,7 @@ class Edge(unittest.TestCase):
         ranges = {"xsn.ron": (0.11, 0.89), "xsn.roff": (0.056, 0.38), "xsp.ron": (2.99, 1.80),
                   "xsp.roff": (3.02, 2.54)}
         columns = {"v(v-sweep)": control, "v(sweep)": control, "v(vout)": np.full_like(control, vout),
-                   "v(ibn)": np.full_like(control, 1.93), "v(ibp)": np.full_like(control, 1.92)}
+                   "v(vref)": np.full_like(control, 1.19), "v(ibn)": np.full_like(control, 1.93), "v(ibp)": np.full_like(control, 1.92)}
         for node, (empty, full) in ranges.items():
             # An NMOS-channel source turns off with its control high, a PMOS-channel one low
             share = 1 - rising if node.startswith("xsn") else rising
@@ -254,7 +262,7 @@ class Edge(unittest.TestCase):
         t = records.irregular_time((cycles + 0.2) * PERIOD, 0.1e-9, 0.6e-9, seed=9)
         ripple = np.sin(2 * math.pi * F0 * t)
         ringing = 0.3 * 0.9 ** (t * F0) * np.cos(2 * math.pi * t * F0 / 11)
-        columns = {"time": t, "v(vout)": np.full_like(t, vout)}
+        columns = {"time": t, "v(vout)": np.full_like(t, vout), "v(vref)": np.full_like(t, 1.19)}
         ons = (np.arange(cycles) + 0.08) * PERIOD
         columns["v(gn)"] = vout * records.pulse_shape(t, ons, ons + 40e-9)
         columns["v(gp)"] = vout * (1 - records.pulse_shape(t, ons + 70e-9, ons + 110e-9))
