@@ -5,6 +5,8 @@ cocdoubler offset-source trim bench
 * models, the cells and the tank states ahead of this text and the control section after it.
 * case 0 is the steepest edge, case 1 the gentlest and case 2 the corner's vdd with the tank
 * idle, for the comparator offsets.
+* The channels take their reference currents from the bias block, as in the chip, so that the
+* offset sources' ranges and the comparators' currents follow the corner as they do there.
 * Sparse, the default solver: with KLU the operating points of the sweeps failed to converge.
 
 .param case=0

@@ -277,6 +277,19 @@ A ramp is an exponential at 80 % of the rate at which the load (about 2A/rl) can
 Co down, so both diodes keep conducting every cycle: a time constant of 84 us at 2 kohm (3 mV a
 cycle at 1.7 V), 21 us at 500 ohm and 8.4 us at 200 ohm.
 
+The trim bench (``python3 -m cocdoubler.trim`` with ``benches/trim.sp``) runs both channels
+with their drivers on one ``ac`` node, vout held at the case's level and the receive tank started
+from its settled state, at the steepest case (1.7 V into 200 ohm) and the gentlest (1.2 V into
+2 kohm), for each mismatch sample. The channels take their currents from the bias block, as in
+the chip, so each offset source's range and the comparator's current follow the corner as they
+do there. A DC sweep of the four loop controls gives each source's range. The loops then start
+mid-range and run 24 cycles, and each lock point is the fixed point of a second-order fit to
+the last 16 cycle means. A fit counts only with a pole under 1, a residual under 0.02, a gain of
+at least 0.02 a cycle and the lock within 0.1 of the levels seen. A loop that misses any of
+these runs on from where it stopped, for up to six passes in all, and a sample with a loop that
+never locks leaves its figure unmeasured and fails. The bench then bisects each comparator's trip
+with its sources off, at the corner's vdd.
+
 Simulation time
 ---------------
 

@@ -178,6 +178,38 @@ Delay-loop benches
   through the tank at 0.885 a cycle. The PMOS amplifiers now run on half and a quarter of the
   NMOS channel's tail current (0.846 at tt).
 
+Trim bench
+----------
+
+- **Ideal bias sinks.** The trim bench fed each channel from an ideal 2 uA sink, because the
+  bias block was thought to cost hundreds of Newton iterations at each DC point of the sweeps.
+  The sinks do not follow the corner as the bias block's current (vref over a poly resistor)
+  does, so the offset sources' ranges and the comparators' currents differed from the chip's.
+  In the last local CI run 12 of 90 samples left a trim figure unmeasured. The bench now takes
+  the channels' currents from the bias block, as the loop and turn-on sample benches do. Its
+  sweeps need gmin stepping at the same 136 points as before, and the first deck of typical
+  seed 1 took 163 s of CPU against 128 s with the sinks. With the bias block, typical seed 14
+  locks every loop in its first pass (its gentle NMOS turn-off loop at +0.04 of its range,
+  where it had crept towards -0.92), and at ss_cold seed 18 MN closes in every steep cycle
+  (with the sinks it stayed on from the tenth cycle and every steep figure was lost).
+- **Gentle NMOS turn-off loop locking near its empty end.** In some samples this loop locks at
+  -0.9 to -1.0 of its range, where the source's control device is nearly off and a cycle moves
+  the level by little. Started mid-range, it crept there at 1 - a1 - a2 = 0.002 to 0.012 a
+  cycle, under the 0.02 that the lock rule asks, and three passes of 24 cycles did not reach
+  the lock (the last local CI run: typical seeds 14, 17 and 29, ff_hot seed 14). The bench now
+  runs up to six passes, and in run tt30 (schematic) typical seed 7 locked in its fourth pass
+  at -0.91 and seed 10 in its second at -0.98. Those lock points lie outside the +-0.75 that the
+  rows allow: at the gentlest slope the turn-off source's empty end does not reach far enough
+  for every sample. Open in the design.
+- **Steep PMOS turn-on loop oscillating at ss_cold.** At ss_cold seed 18 (bias block, run
+  b_ss18, schematic) the steep PMOS turn-on loop swung between -0.23 and +0.14 of its range
+  with a period of about ten cycles for 72 cycles, a fitted pole of 1.005 to 1.037, so it never
+  locked. More passes do not help. It matches the loop bench's finding of this loop unsettled at
+  ss_cold. Open in the design (the PMOS turn-on amplifier's gain at ss_cold).
+- **Steep NMOS turn-on range short at ss_cold.** In the same sample the steep NMOS turn-on loop
+  locked at +0.97 of a range of 0.115 to 0.881 V, 0.77 V wide (0.95 V with the ideal sink). The
+  lock is measured, and fails the row. Open in the design.
+
 Run time
 --------
 
