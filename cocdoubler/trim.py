@@ -32,6 +32,7 @@ SAVED = list(dict.fromkeys(RANGE_VECTORS + LOCK_VECTORS + ["v(xsn.cmp)", "v(xsp.
 
 FIT_FIRST = 8
 FIT_CYCLES = 16
+# A gentle turn-off loop that locks near its source's empty end creeps there over up to four passes
 PASSES = 6
 POLE_LIMIT = 1.0
 RESIDUAL_LIMIT = 0.02
