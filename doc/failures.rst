@@ -191,16 +191,19 @@ Trim bench
   seed 1 took 163 s of CPU against 128 s with the sinks. With the bias block, typical seed 14
   locks every loop in its first pass (its gentle NMOS turn-off loop at +0.04 of its range,
   where it had crept towards -0.92), and at ss_cold seed 18 MN closes in every steep cycle
-  (with the sinks it stayed on from the tenth cycle and every steep figure was lost).
+  (with the sinks it stayed on from the tenth cycle and every steep figure was lost). In run
+  tt30 (typical, 30 samples, schematic) every sample measured every figure, and at ss_cold seed
+  30 every loop locked in its first pass, where MP had missed three of 16 cycles.
 - **Gentle NMOS turn-off loop locking near its empty end.** In some samples this loop locks at
   -0.9 to -1.0 of its range, where the source's control device is nearly off and a cycle moves
   the level by little. Started mid-range, it crept there at 1 - a1 - a2 = 0.002 to 0.012 a
   cycle, under the 0.02 that the lock rule asks, and three passes of 24 cycles did not reach
   the lock (the last local CI run: typical seeds 14, 17 and 29, ff_hot seed 14). The bench now
-  runs up to six passes, and in run tt30 (schematic) typical seed 7 locked in its fourth pass
-  at -0.91 and seed 10 in its second at -0.98. Those lock points lie outside the +-0.75 that the
-  rows allow: at the gentlest slope the turn-off source's empty end does not reach far enough
-  for every sample. Open in the design.
+  runs up to six passes. In run tt30, five of the 30 samples (seeds 7, 10, 22, 23 and 26)
+  locked this loop at -0.91 to -1.01, seed 7 in its fourth pass, and the other 25 between
+  -0.17 and +0.58. The row reads -1.42 to +1.41 (mean +- 3 sigma) there, against +-0.75: at the
+  gentlest slope the turn-off source's empty end does not reach far enough for every sample.
+  Open in the design.
 - **Steep PMOS turn-on loop oscillating at ss_cold.** At ss_cold seed 18 (bias block, run
   b_ss18, schematic) the steep PMOS turn-on loop swung between -0.23 and +0.14 of its range
   with a period of about ten cycles for 72 cycles, a fitted pole of 1.005 to 1.037, so it never
