@@ -203,12 +203,21 @@ Trim bench
   locked this loop at -0.91 to -1.01, seed 7 in its fourth pass, and the other 25 between
   -0.17 and +0.58. The row reads -1.42 to +1.41 (mean +- 3 sigma) there, against +-0.75: at the
   gentlest slope the turn-off source's empty end does not reach far enough for every sample.
-  Open in the design.
-- **Steep PMOS turn-on loop oscillating at ss_cold.** At ss_cold seed 18 (bias block, run
-  b_ss18, schematic) the steep PMOS turn-on loop swung between -0.23 and +0.14 of its range
-  with a period of about ten cycles for 72 cycles, a fitted pole of 1.005 to 1.037, so it never
-  locked. More passes do not help. It matches the loop bench's finding of this loop unsettled at
-  ss_cold. Open in the design (the PMOS turn-on amplifier's gain at ss_cold).
+  At ss_cold the gentle NMOS turn-off loop of seed 28 locked at -1.00 in its second pass, and
+  the gentle PMOS turn-off loop of seed 2 did the same. Open in the design.
+- **Turn-off block longer than a cycle at ss_cold.** At ss_cold seed 23 (bias block, schematic,
+  a 12-cycle rerun of the steep case with the pulse generator's nodes saved) the 50 ns block
+  after each MN turn-off lasted 146 to 150 ns. The comparator called for MN 15 to 23 ns into
+  every other cycle, but the block was still on, so MN closed only in alternate cycles from the
+  third cycle on, the NMOS loops ran to +0.95 of their ranges, and the sample lost every lock
+  and slope figure. The block's delay cell is starved by ``nb``, which now follows the bias block. Open in
+  the pulse generator.
+- **Steep PMOS turn-on loop ringing at ss_cold.** At ss_cold seed 18 (bias block, run b_ss18,
+  schematic) the steep PMOS turn-on loop swung between -0.23 and +0.14 of its range with a period
+  of about ten cycles, a fitted pole of 1.005 to 1.037, through three passes of 24 cycles. With
+  six passes (run g_ss_cold_18) it locked in the fourth, at -0.07 with a pole of 0.78. The
+  loop bench also finds this loop unsettled at ss_cold. Open in the design (the PMOS turn-on
+  amplifier's gain at ss_cold).
 - **Steep NMOS turn-on range short at ss_cold.** In the same sample the steep NMOS turn-on loop
   locked at +0.97 of a range of 0.115 to 0.881 V, 0.77 V wide (0.95 V with the ideal sink). The
   lock is measured, and fails the row. Open in the design.
