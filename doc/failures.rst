@@ -204,7 +204,7 @@ Trim bench
   -0.17 and +0.58. The row reads -1.42 to +1.41 (mean +- 3 sigma) there, against +-0.75: at the
   gentlest slope the turn-off source's empty end does not reach far enough for every sample.
   At ss_cold the gentle NMOS turn-off loop of seed 28 locked at -1.00 in its second pass, and
-  the gentle PMOS turn-off loop of seed 2 did the same. Open in the design.
+  the gentle PMOS turn-off loops of seeds 2 and 18 at -1.00 and -0.99. Open in the design.
 - **Turn-off block longer than a cycle at ss_cold.** At ss_cold seed 23 (bias block, schematic,
   a 12-cycle rerun of the steep case with the pulse generator's nodes saved) the 50 ns block
   after each MN turn-off lasted 146 to 150 ns. The comparator called for MN 15 to 23 ns into
@@ -219,7 +219,7 @@ Trim bench
   loop bench also finds this loop unsettled at ss_cold. Open in the design (the PMOS turn-on
   amplifier's gain at ss_cold).
 - **Steep NMOS turn-on range short at ss_cold.** In the same sample the steep NMOS turn-on loop
-  locked at +0.97 of a range of 0.115 to 0.881 V, 0.77 V wide (0.95 V with the ideal sink). The
+  locked at +0.99 of a range of 0.115 to 0.881 V, 0.77 V wide (0.95 V with the ideal sink). The
   lock is measured, and fails the row. Open in the design.
 
 Run time
