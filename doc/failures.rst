@@ -57,6 +57,18 @@ Channels
   comparator also raised the controller current from 94.1 to 138.1 uA at tt, and its small pair
   raised the offset spread over two trim samples from 21.7 to 36.0 mV (NMOS). It was not taken;
   the select's drive at ss_cold is the cause to mend first.
+- **Turn-off sample in the gate's feedthrough (open).** With the sample opening 0.4 ns after
+  the gate's half swing, the typical whole-circuit run into 500 ohm still read toff_p 3.9 ns and
+  toff_n 1.9 ns late. In that record MP's current passed zero 3 ns before its gate's half swing,
+  and at the gate's edge its charge through MP's overlap capacitance lifted ac by about 7 mV,
+  back to the reference, just as the sample opened, so the held sample read near zero with
+  6.5 mA still flowing backwards. A sample opening about 1.5 ns (NMOS) and 1.8 ns (PMOS) after
+  the edge, behind two loaded inverters, gave 0.37 and 0.73 ns median turn-off error at 1.5 V
+  into 500 ohm (loop bench's tank, schematic, no kick), because the swing that the current left
+  on the tank then outweighs the feedthrough. Its detector gain is about three times higher,
+  so the turn-off loops' poles rose to 0.87 at tt and the loops did not settle at ss_cold with
+  5 pF integrators. Not taken yet; the turn-off integrators need about three times the
+  capacitance with it.
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
