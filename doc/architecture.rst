@@ -323,6 +323,59 @@ Moving from 0.5 ns to 2 ns steps also moved the worst turn-off error of the typi
 500 ohm, from 2.75 to 3.35 ns for MP and from 0.71 to 1.59 ns for MN (schematic, the holds of
 the time); the figures carry that much numerical spread.
 
+The typical run into 500 ohm was then repeated with a 1 ns cap, half the bench's, on the
+channels with the gate-timed turn-off sample and 5 pF integrators (``signoff sim`` with the
+step cap edited in a copy of the bench, schematic). Every figure moved by less than a tenth
+of its row's limit, so the bench keeps its 2 ns cap:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - 2 ns cap
+     - 1 ns cap
+     - Spread
+     - Tenth of the limit
+   * - pce15, pce17
+     - 90.457, 89.980 %
+     - 90.459, 89.954 %
+     - 0.03 points
+     - 8 points
+   * - vcr (1.5 V, 500 ohm)
+     - 1.9186
+     - 1.9186
+     - below 0.0001
+     - 0.175
+   * - vout at 1.5 V
+     - 2.8738 V
+     - 2.8738 V
+     - 0.1 mV
+     - 0.21 V
+   * - toff_n
+     - 1.60 ns
+     - 1.32 ns
+     - 0.27 ns
+     - 0.3 ns
+   * - toff_p
+     - 4.21 ns
+     - 4.21 ns
+     - 0.01 ns
+     - 0.3 ns
+   * - ready
+     - 22.814 us
+     - 22.814 us
+     - below 0.001 us
+     - 3 us
+   * - ACTIVE, ACQUIRE
+     - 16.03, 63.99
+     - 16.03, 63.99
+     - below 0.01 cycles
+     - 0.1 cycle
+
+Both runs opened the 1.7 V window 16.1 us after Ready and the 1.5 V window 4.7 us into its
+hold. toff_n's spread is close to its tenth, so its figures carry about 0.3 ns of numerical
+uncertainty.
+
 With the adaptive holds and the corrected receive link, the tolerances were compared again on
 the first 25 us of the typical run into 500 ohm (the last 10 us of it switching, up to five
 runs side by side), with ngspice's ``rusage``:

@@ -165,8 +165,9 @@ figure.
      - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
    * - L7
      - Numerical spread of about 1 ns in toff between step caps of 0.5 and 2 ns.
-     - Not yet run at half the step cap.
-     - Open.
+     - The typical run into 500 ohm repeated at a 1 ns cap: every doubler figure within a tenth
+       of its limit, toff_n closest (0.27 ns against 0.3 ns).
+     - Spread table in the architecture document.
    * - L8
      - The trim bench feeds the channels from ideal 2 uA sinks, and 12 of 90 samples gave no
        figure.
