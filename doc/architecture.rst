@@ -370,7 +370,7 @@ of its row's limit, so the bench keeps its 2 ns cap:
      - 16.03, 63.99
      - 16.03, 63.99
      - below 0.01 cycles
-     - 0.1 cycle
+     - 0.05 cycles (of 0.5)
 
 Both runs opened the 1.7 V window 16.1 us after Ready and the 1.5 V window 4.7 us into its
 hold. toff_n's spread is close to its tenth, so its figures carry about 0.3 ns of numerical
