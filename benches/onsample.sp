@@ -16,7 +16,10 @@ cocdoubler turn-on sample bench
 .include ../cells/loops_p.spice
 .include loop_tank.inc
 
-.param tacq=0.5u tfind=0.5u tlock=2u tstep={12/6.78e6}
+* The search runs for 75 cycles, longer than ACQUIRE: on 5 pF the PMOS turn-off amplifier slews
+* from its preset for about 60 cycles, and until then MP opens early and the tank is not the
+* locked one.
+.param tacq=0.5u tfind=0.5u tlock=12u tstep={12/6.78e6}
 .param dn=95m dp=55m gint=2u
 .param ion=8u
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p

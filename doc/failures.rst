@@ -69,6 +69,13 @@ Channels
   so the turn-off loops' poles rose to 0.87 at tt and the loops did not settle at ss_cold with
   5 pF integrators. Not taken yet; the turn-off integrators need about three times the
   capacitance with it.
+- **Slow acquisition on 5 pF.** With 5 pF integrators the PMOS turn-off amplifier, on 0.25 uA,
+  slews at about 7 mV a cycle, and in the turn-on sample bench MP opened at its preset (the
+  earliest turn-off) for about 60 cycles. The bench's search for the turn-on zero, 10 cycles
+  long, then found the NMOS sample positive at every step and gave no figure at tt. The search
+  now runs for 75 cycles (on_sample_n -0.29 ns, on_sample_p 0.18 ns at tt). In the doubler
+  the same slewing lasts into READY, and at typical into 500 ohm the 1.7 V window opened 16 us
+  after Ready. A faster turn-off amplifier at the same gain is still to be found.
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
