@@ -149,8 +149,11 @@ figure.
        injection and ripple.
      - The turn-off amplifiers' DC gain is four times higher, which cut the held difference at
        lock from -1.9 to -0.7 mV (NMOS) and -4.4 to -2.0 mV (PMOS), and the sample is timed from
-       the gate (L5).
-     - ``toff_n`` and ``toff_p`` at every load and corner.
+       the gate (L5). The residual that remains is the gate's feedthrough into ac at the sample
+       instant; a sample 1.5 ns later reduced the error to 0.37 ns (MN) and 0.73 ns (MP) on the
+       loop bench's tank but needs larger integrators, and is not taken yet.
+     - ``toff_n`` and ``toff_p`` at every load and corner. Open: toff_p 4.21 ns at tt into 500
+       ohm, toff_n 10.2 ns at ss_cold into 2 kohm.
    * - L5
      - The turn-off sample is timed from the command, so the lock point moves with the driver.
      - The sample opens two inverters after the gate crosses half its swing.
@@ -171,8 +174,11 @@ figure.
    * - L8
      - The trim bench feeds the channels from ideal 2 uA sinks, and 12 of 90 samples gave no
        figure.
-     - See the trim bench in the architecture document.
-     - Trim rows over all 30 samples at every corner.
+     - The trim bench takes its currents from the bias block, and a loop that is still settling
+       gets up to six passes. Of the 12 samples, 11 now lock. ss_cold sample 23 does not: its
+       50 ns turn-off block lasts about 150 ns, so MN closes every other steep cycle.
+     - Trim rows over all 30 samples at every corner. Open: trim_n_off_gentle at tt (5 of 30
+       samples lock at the empty end of the range) and ss_cold sample 23.
    * - L9
      - A drawn channel_n hides the sub-blocks that the trim and turn-on sample benches build.
      - Not yet drawn.
