@@ -76,6 +76,14 @@ Channels
   now runs for 75 cycles (on_sample_n -0.29 ns, on_sample_p 0.18 ns at tt). In the doubler
   the same slewing lasts into READY, and at typical into 500 ohm the 1.7 V window opened 16 us
   after Ready. A faster turn-off amplifier at the same gain is still to be found.
+- **Load step into 200 ohm with 5 pF integrators (open).** In the local CI run of the 5 pF
+  integrators, connecting 200 ohm at Ready pulled vout from 3.3 V to 1.7 to 1.9 V for about
+  12 us at typical, because the loops, slewing at a fifth of their earlier rate, took some 80
+  cycles to follow the load, and no 1.7 V window opened. At ff_hot vout settled at 2.33 V
+  with MP's turn-off loop stuck (44 of 142 cycles without forward current), and toff_p read
+  17 ns. The 5 pF integrators met the loop pole at tt (0.789) but cost the loops their
+  large-signal speed; the next step is 2 pF again with the small-signal gain lowered in the
+  amplifiers' input stage, so that the slew rate stays.
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
