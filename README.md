@@ -38,30 +38,33 @@ failed is listed, with its reason, in `signoff/pending`.
 ## Results
 
 Figures from the schematic; no block is drawn yet. Each figure comes from the last local run of
-`.ci/run` on a clean clone with an empty HOME (`signoff run`'s spec table, schematic), which
-ended SIGNOFF OPEN in 86 minutes on this project's 8-core machine. Every miss is listed, with
-its best figure, in `signoff/pending`.
+`.ci/run` on a clean clone with an empty HOME (`signoff run`'s spec table, schematic), on the
+channels with the gate-timed turn-off sample and 5 pF loop integrators. That run ended
+SIGNOFF FAIL in 115 minutes on this project's 8-core machine, because pce15 and pce17 missed at
+ff_hot and ss_cold and were not yet listed; they are now. Every miss is listed, with its best
+figure, in `signoff/pending`.
 
 | Row | Limit | tt | ff_hot | ss_cold |
 |---|---|---|---|---|
-| doubling_typ, doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V | 2.850 V | 2.889 V |
-| pce17 into 500 ohm | at least 80 % | 90.2 % | 89.0 % | 91.1 % |
-| pce15 into 500 ohm | at least 80 % | 90.4 % | 89.0 % | 91.4 % |
-| vcr at 1.5 V into 2 kohm | at least 1.75 | 1.959 | 1.950 | no window (open) |
+| doubling_typ, doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V | 2.192 V | 2.889 V |
+| pce17 into 500 ohm | at least 80 % | 90.0 % | 67.7 % (open) | no 1.7 V window (open) |
+| pce15 into 500 ohm | at least 80 % | 90.5 % | 72.8 % (open) | 91.5 % |
+| vcr at 1.5 V into 2 kohm | at least 1.75 | 1.944 | 1.950 | 1.966 |
 | ready, every load | at most 30 us | 22.8 us | 20.5 us | 26.8 us |
-| toff_n at 200, 500, 2000 ohm | at most 3 ns | 0.50, 1.60, 6.75 ns (open) | 0.53, 0.52, 1.00 ns | no lock at 200 ohm, 3.75, 11.45 ns (open) |
-| toff_p at 200, 500, 2000 ohm | at most 3 ns | 2.32, 3.57, 4.58 ns (open) | 2.05, 3.17, 4.23 ns (open) | no lock at 200 ohm, 5.67, 5.45 ns (open) |
+| toff_n at 200, 500, 2000 ohm | at most 3 ns | no lock, 1.60, 7.03 ns (open) | 7.25, 10.21, 1.13 ns (open) | no lock, 4.03, 9.81 ns (open) |
+| toff_p at 200, 500, 2000 ohm | at most 3 ns | no lock, 4.21, 4.75 ns (open) | 17.04, 16.65, 4.15 ns (open) | no lock, 3.38, 3.10 ns (open) |
 | ACTIVE and ACQUIRE, every load | 16 and 64 cycles, each within 0.5 | 16.0, 64.0 | 16.0, 64.0 | 16.0, 64.0 |
-| loop_pole_typ | at most 0.8 | 0.844 (open) | | |
-| iq at 3.3 V | at most 300 uA | 94.1 uA | 88.7 uA (stretch row) | |
+| loop_pole (loop_pole_typ at tt) | at most 0.9 (0.8) | 0.789 | 0.885 | 0.816 |
+| comp_delay_n, comp_delay_p at 20 mV | at most 6 ns | 2.42, 2.68 ns | 2.66, 2.51 ns | 3.68, 48.8 ns (open) |
 
-At ss_cold into 200 ohm the amplitude swung between 1.56 and 1.95 V after the load step, with a
-period of about six cycles, so no 1.7 V window opened and the turn-off rows have no lock
-there; at ss_cold into 2 kohm the 1.5 V window did not open within its hold. The trim rows
-have no statistic yet, because 12 of their 90 samples did not lock every loop.
+The 5 pF integrators brought the loop pole under 0.8 at tt but slowed the loops' slewing five
+times. After the load step at Ready they then follow 200 ohm only after some 80 cycles, vout
+falls to about 1.8 V meanwhile, and at ff_hot MP's turn-off loop stays out of lock, which costs
+PCE there. This is the first item to mend (see `doc/failures.rst`). The turn-off error is also
+still set by the gate's feedthrough into `ac` at the sample instant.
 
-The rows of the support blocks (bias, start-up, logic rail, shifters, drivers) and the
-sequencer's bench are in the spec table that `make check` writes
+The rows of the support blocks (bias, start-up, logic rail, shifters, drivers, comparators)
+and the sequencer's bench are in the spec table that `make check` writes
 (`build/signoff/cocdoubler/spec/table.md`).
 
 ## Layout of the repository
