@@ -166,6 +166,9 @@ figure.
        sees vout settle; into 2 kohm that detector uses the window's energy rule. The doubler
        bench prints each window's opening time in its hold (``open17_us``, ``open15_us``).
      - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
+       In the last local CI run every 1.5 V window read by a row opened (vcr 1.944, 1.950 and
+       1.966 into 2 kohm). Open: the 1.7 V window at ss_cold into 500 ohm, after the slow
+       5 pF loops' load step.
    * - L7
      - Numerical spread of about 1 ns in toff between step caps of 0.5 and 2 ns.
      - The typical run into 500 ohm repeated at a 1 ns cap: every doubler figure within a tenth
@@ -185,8 +188,9 @@ figure.
      - Open.
    * - L10
      - Run time: nine single-threaded doubler runs take CI to 75 to 86 minutes.
-     - Not yet changed.
-     - CI wall time, measured once at the end of each change.
+     - Not yet changed. The longer searches and holds of this round took the local CI run to
+       115 minutes.
+     - CI wall time, measured once at the end of each change. Open.
 
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.
 
