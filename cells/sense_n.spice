@@ -31,7 +31,7 @@ XGS2 gsb vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=4 ad=0.12 as=0.12 pd=1
 XGS3 gsb gs vdd vss inv
 
 * turn-off sample, tracking while MN's gate is above half its swing
-* Timed from the gate, not the command, so that the loop zeroes the current where MN opens. The
+* Timed from the gate, not the command, so that the driver's delay stays out of the lock point. The
 * first stage's 3:1 ratio puts its trip near half the swing; soff opens the sample near vss.
 XOF1 soffx vg vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XOF2 soffx vg vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
