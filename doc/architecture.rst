@@ -104,9 +104,10 @@ sample. The capacitors sample against the reference and are shared with their bo
   voltage if it is late.
 - The turn-off sample tracks ``ac`` while the switch's gate is past half its swing, and opens
   two inverters after the gate falls through half its swing (MN) or rises through it (MP). The
-  first inverter's 3:1 ratio puts its trip near half the swing. The loop therefore zeroes the
-  current where the switch opens, whatever the driver's delay. It holds -Ron*i with a little of
-  the swing that follows the opening, both linear in the turn-off error. In the loop bench at
+  first inverter's 3:1 ratio puts its trip near half the swing. The driver's delay therefore
+  stays out of the lock point. The sample holds -Ron*i with a little of the swing that follows
+  the opening, and also the gate's own feedthrough into ``ac``, which still sets the lock point
+  late (see the failures document). In the loop bench at
   typical (1.5 V into 500 ohm, schematic) the gate crossed half its swing 0.37 ns (MN) and
   0.43 ns (MP) before the sample opened; the bench prints this as ``sample_residual_n_ns`` and
   ``sample_residual_p_ns``.
