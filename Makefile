@@ -12,7 +12,7 @@ JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 include rtl/seq.mk
 
-.PHONY: all setup doubler plot test check clean
+.PHONY: all setup doubler plot test check clean layout layout_picture
 
 all: doubler plot
 
@@ -28,6 +28,15 @@ doubler: setup seq
 # Plot vout, ac and both gates of that run
 plot:
 	$(PYTHON) -m cocdoubler.plot build/doubler_tt build/doubler_tt.png
+
+# Draw the NMOS channel into build/layout (GDS and .mag) with the kit's Magic
+LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+layout:
+	$(LAYOUT_PYTHON) layout/channel_n.py
+
+# Draw it and render its picture into doc
+layout_picture:
+	$(LAYOUT_PYTHON) layout/channel_n.py --png
 
 # Run the project's own tests
 test: setup seq
