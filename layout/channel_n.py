@@ -414,26 +414,54 @@ for row in ROWS:
             else:
                 nets.update([item.top_net, item.bottom_net])
     row_nets.append(nets)
-count = {}
-for nets in row_nets:
+span_rows = {}
+for index, nets in enumerate(row_nets):
     for n in nets:
-        count[n] = count.get(n, 0) + 1
-trunk_nets = sorted(n for n in count if count[n] > 1)
-HALF = (len(trunk_nets) * TRUNK + 2.0) / 2
+        first, last = span_rows.get(n, (index, index))
+        span_rows[n] = (min(first, index), max(last, index))
+trunk_nets = sorted(n for n in span_rows if span_rows[n][0] < span_rows[n][1])
+cap_rows = [i for i, row in enumerate(ROWS) if row["kind"] == "cap"]
+
+
+def crosses_caps(n):
+    first, last = span_rows[n]
+    return any(first <= k <= last for k in cap_rows)
+
+
+# Keep a spine between the halves for the trunks that pass capacitor rows
+spine_nets = [n for n in trunk_nets if crosses_caps(n)]
+HALF = (len(spine_nets) * TRUNK + 2.0) / 2
 
 # Dry run for terminal x positions, which do not depend on y
 for row in ROWS:
     row["placed"] = place_x(row, HALF)
     scratch = Shapes()
     row["terminals"] = [t for item, x0, _ in row["placed"] for t in item.draw(scratch, x0, 0.0, 10.0)]
-
-# Order trunks by the mean x of their terminals so that left nets stay left
 mean_x = {}
 for row in ROWS:
     for t in row["terminals"]:
         mean_x.setdefault(t[1], []).append(t[0])
-trunk_nets.sort(key=lambda n: sum(mean_x[n]) / len(mean_x[n]))
-TRUNK_X = {n: -HALF + 1.0 + TRUNK * (i + 0.5) for i, n in enumerate(trunk_nets)}
+mean_x = {n: sum(xs) / len(xs) for n, xs in mean_x.items()}
+
+# Put spine trunks in order of their nets' mean x, so that left nets stay left
+spine_nets.sort(key=lambda n: mean_x[n])
+TRUNK_X = {n: -HALF + 1.0 + TRUNK * (i + 0.5) for i, n in enumerate(spine_nets)}
+
+# Put every other trunk on the free column nearest its net's mean x; metal4 is free there except
+# for other trunks and the spine
+taken = [(TRUNK_X[n], span_rows[n]) for n in spine_nets]
+for n in sorted(set(trunk_nets) - set(spine_nets),
+                key=lambda n: (span_rows[n][0] - span_rows[n][1], n)):
+    first, last = span_rows[n]
+    home = round(mean_x[n] / TRUNK) * TRUNK
+    for step in range(2000):
+        x = home + TRUNK * ((step + 1) // 2) * (1 if step % 2 else -1)
+        if abs(x) < HALF + TRUNK:
+            continue
+        if all(abs(x - xo) >= TRUNK or ro[1] < first or ro[0] > last for xo, ro in taken):
+            break
+    TRUNK_X[n] = x
+    taken.append((x, span_rows[n]))
 
 
 # Assign tracks in a channel, left edge first; nets whose spans do not meet share a track
