@@ -2,7 +2,6 @@
 
 import math
 import os
-import re
 import subprocess
 import sys
 
@@ -237,6 +236,8 @@ class Tap:
 
 
 # High-resistance poly in equal horizontal segments joined in series by metal1
+# Each segment is drawn 0.16 um short, because Magic extracts the length between the contact
+# heads plus 0.16 um; LVS merges the series segments back into the schematic's one resistor.
 class Resistor:
     def __init__(self, path):
         d = DEVICES[path]
