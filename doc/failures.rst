@@ -353,3 +353,15 @@ Build
 - **make built only the sequencer.** The sequencer's make rules are included ahead of ``all``,
   so a bare ``make`` took ``seq`` as its goal and never ran the doubler or its plot. The Makefile
   names ``all`` as its default goal.
+
+Layout
+------
+
+- **Wells tied too far from their devices.** With a tap every eight devices, the first drawing
+  of the NMOS channel left the middle of the wide sampler PMOS and of the 43 um interleaved
+  input pair more than 15 um from an N-tap, and three 8 um NMOS mirrors more than 15 um from a
+  P-tap (Magic's LU.3 and LU.2). Each run of devices on one body net now stands on a tap stripe
+  that runs along its whole length.
+- **Resistor heads' metal1.** Metal1 covered the reference resistors' head contacts by 0.03 um
+  all round, where the kit wants 0.06 um on two adjacent edges (m1.5 in KLayout's deck, met1.5
+  in Magic's). The metal now runs 0.06 um past the contacts along the head.
