@@ -18,9 +18,9 @@ cocdoubler delay-loop bench
 .param vsup={tank_vout(vamp)} itank={tank_itank(vamp)} phase={tank_phase(vamp)}
 .param iinit={tank_iinit(vamp)} vc0={tank_vc0(vamp)}
 
-* kick sizes, as steps of each control voltage on its 5 pF integrating capacitor
+* kick sizes, as steps of each control voltage on its 2 pF integrating capacitor
 * The turn-on ones are about 1 ns of turn-on error, from the turn-on sample bench's steps.
-.param wkick=10n cint=5p
+.param wkick=10n cint=2p
 .param kick_n_on=60m kick_n_off=50m kick_p_on=40m kick_p_off=50m
 .csparam tend={tend}
 .csparam vamp={vamp}
@@ -77,7 +77,7 @@ end
 
 * A step of at most 0.2 ns keeps the simulator's own timing jitter at the switch edges near
 * 0.015 ns; at 0.5 ns it reaches 0.15 ns, which is 10 to 15 mV of turn-on sample.
-save v(ac) v(tank) v(vout) v(gn) v(gp) v(kick) v(xcn.han) v(xcn.hbn) v(xcn.haf) v(xcn.hbf) v(xcp.han) v(xcp.hbn) v(xcp.haf) v(xcp.hbf) v(xcn.xs.soff) v(xcp.xs.soffb)
+save v(ac) v(tank) v(vout) v(gn) v(gp) v(kick) v(xcn.han) v(xcn.hbn) v(xcn.haf) v(xcn.hbf) v(xcp.han) v(xcp.hbn) v(xcp.haf) v(xcp.hbf) v(xcn.soff) v(xcp.soffb)
 tran 0.2n $&tend 0 0.2n
 let ac = v(ac)
 let tank = v(tank)
@@ -89,8 +89,8 @@ let n_on = v(xcn.han) - v(xcn.hbn)
 let n_off = v(xcn.haf) - v(xcn.hbf)
 let p_on = v(xcp.han) - v(xcp.hbn)
 let p_off = v(xcp.haf) - v(xcp.hbf)
-let soff_n = v(xcn.xs.soff)
-let soff_p = v(vout) - v(xcp.xs.soffb)
+let soff_n = v(xcn.soff)
+let soff_p = v(vout) - v(xcp.soffb)
 set filetype=binary
 write loop.raw ac tank vout gn gp kick n_on n_off p_on p_off soff_n soff_p
 .endc

@@ -1,7 +1,7 @@
 cocdoubler turn-on sample bench
 
-* Both channels are built from their two halves with the turn-on loop opened at ctlon, so that the
-* bench can place each turn-on early or late and read the held turn-on sample. A bench
+* Both channels are whole, with each turn-on control forced by the bench over its amplifier's
+* output, so that the bench can place each turn-on early or late and read the held turn-on sample. A bench
 * integrator first finds where the held sample is zero, then it is frozen and ctlon is stepped
 * around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops stay closed on their
 * own amplifiers. The receive tank is driven from its settled state at {vamp}, and vout is held
@@ -10,15 +10,10 @@ cocdoubler turn-on sample bench
 * in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
 .option klu
 
-.include ../cells/sense_n.spice
-.include ../cells/sense_p.spice
-.include ../cells/loops_n.spice
-.include ../cells/loops_p.spice
 .include loop_tank.inc
 
-* The search runs for 75 cycles, longer than ACQUIRE: on 5 pF the PMOS turn-off amplifier slews
-* from its preset for about 60 cycles, and until then MP opens early and the tank is not the
-* locked one.
+* The search runs for 75 cycles, longer than ACQUIRE: the PMOS turn-off amplifier slews from its
+* preset on 0.25 uA, and until it has arrived MP opens early and the tank is not the locked one.
 .param tacq=0.5u tfind=0.5u tlock=12u tstep={12/6.78e6}
 .param dn=95m dp=55m gint=2u
 .param ion=8u
@@ -45,14 +40,10 @@ Bact act 0 v=v(vout)
 Bacq acq 0 v=v(vout)*v(start)
 Xbias vout 0 vref ib_cn ib_cp ib_su ib_vl bias
 
-* NMOS channel as in channel_n, the turn-on amplifier's output left free
-XSn ac 0 vout 0 ib_cn act gn out_n ctlon_n ctloff_n han_n hbn_n haf_n hbf_n nbn sense_n
-XLn han_n hbn_n haf_n hbf_n vout 0 ib_cn nbn acq free_n ctloff_n loops_n
+* both channels whole, each with its driver and switch
+Xcn ac 0 vout 0 ib_cn act acq gn out_n channel_n
 Xdn out_n act ac vout 0 gn drv_n
-
-* PMOS channel as in channel_p, the turn-on amplifier's output left free
-XSp ac vout vout 0 ib_cp act gp out_p ctlon_p ctloff_p han_p hbn_p haf_p hbf_p nbp sense_p
-XLp han_p hbn_p haf_p hbf_p vout 0 ib_cp nbp acq free_p ctloff_p loops_p
+Xcp ac vout vout 0 ib_cp act acq gp out_p channel_p
 Xdp out_p act ac vout 0 gp drv_p
 
 * turn-on control, starting from a replica of the control device at {ion}
@@ -63,10 +54,10 @@ Irepn repn 0 {ion}
 Xrepp repp repp 0 0 sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Irepp vout repp {ion}
 Vlock lock 0 pwl(0 0 {tfind} 0 {tfind+1n} 1 {tlock} 1 {tlock+1n} 0)
-Bintn 0 holdn i={gint}*max(min(v(han_n)-v(hbn_n), 100m), -100m)*v(lock)
+Bintn 0 holdn i={gint}*max(min(v(xcn.han)-v(xcn.hbn), 100m), -100m)*v(lock)
 Cintn holdn 0 1p
 Rintn holdn repn 1e15
-Bintp 0 holdp i={gint}*max(min(v(han_p)-v(hbn_p), 100m), -100m)*v(lock)
+Bintp 0 holdp i={gint}*max(min(v(xcp.han)-v(xcp.hbn), 100m), -100m)*v(lock)
 Cintp holdp 0 1p
 Rintp holdp repp 1e15
 
@@ -75,8 +66,8 @@ Vstep step 0 pwl(0 0 {tlock} 0
 + {tlock+tstep} 0 {tlock+tstep+1n} -3 {tlock+2*tstep} -3 {tlock+2*tstep+1n} -2
 + {tlock+3*tstep} -2 {tlock+3*tstep+1n} -1 {tlock+4*tstep} -1 {tlock+4*tstep+1n} 1
 + {tlock+5*tstep} 1 {tlock+5*tstep+1n} 2 {tlock+6*tstep} 2 {tlock+6*tstep+1n} 3)
-Bstepn ctlon_n holdn v={dn}*v(step)
-Bstepp ctlon_p holdp v={-dp}*v(step)
+Bstepn xcn.ctlon holdn v={dn}*v(step)
+Bstepp xcp.ctlon holdp v={-dp}*v(step)
 
 * receive tank, started at the settled falling zero of the state for vamp
 * Rlink is the transmitter's branch seen through the coupling at resonance, Rs/k^2 = 20/0.2^2.
@@ -100,7 +91,7 @@ end
 
 * A step of at most 0.2 ns keeps the simulator's own timing jitter at the switch edges near
 * 0.015 ns; at 0.5 ns it reaches 0.15 ns, which is 10 to 15 mV of turn-on sample.
-save v(ac) v(tank) v(vout) v(gn) v(gp) v(lock) v(step) v(han_n) v(hbn_n) v(han_p) v(hbn_p) v(ctlon_n) v(ctlon_p)
+save v(ac) v(tank) v(vout) v(gn) v(gp) v(lock) v(step) v(xcn.han) v(xcn.hbn) v(xcp.han) v(xcp.hbn) v(xcn.ctlon) v(xcp.ctlon)
 tran 0.2n $&tend 0 0.2n
 let ac = v(ac)
 let tank = v(tank)
@@ -109,10 +100,10 @@ let gn = v(gn)
 let gp = v(gp)
 let lock = v(lock)
 let step = v(step)
-let ctlon_n = v(ctlon_n)
-let ctlon_p = v(ctlon_p)
-let on_n = v(han_n) - v(hbn_n)
-let on_p = v(han_p) - v(hbn_p)
+let ctlon_n = v(xcn.ctlon)
+let ctlon_p = v(xcp.ctlon)
+let on_n = v(xcn.han) - v(xcn.hbn)
+let on_p = v(xcp.han) - v(xcp.hbn)
 set filetype=binary
 write onsample.raw ac tank vout gn gp lock step ctlon_n ctlon_p on_n on_p
 .endc

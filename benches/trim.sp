@@ -27,14 +27,10 @@ cocdoubler offset-source trim bench
 Vsup vout 0 {vsup}
 Xbias vout 0 vref ibn ibp ib_su ib_vl bias
 
-* NMOS channel, wired as channel_n with its loop controls brought out
-Xsn ac 0 vout 0 ibn en gn outn ctlonn ctloffn hann hbnn hafn hbfn nbn sense_n
-Xln hann hbnn hafn hbfn vout 0 ibn nbn acq ctlonn ctloffn loops_n
+* both channels whole, each with its driver and switch
+Xcn ac 0 vout 0 ibn en acq gn outn channel_n
 Xdn outn act ac vout 0 gn drv_n
-
-* PMOS channel, wired as channel_p
-Xsp ac vout vout 0 ibp en gp outp ctlonp ctloffp hanp hbnp hafp hbfp nbp sense_p
-Xlp hanp hbnp hafp hbfp vout 0 ibp nbp acq ctlonp ctloffp loops_p
+Xcp ac vout vout 0 ibp en acq gp outp channel_p
 Xdp outp act ac vout 0 gp drv_p
 
 * receive tank and series capacitor, started at the settled state of a falling zero
@@ -70,9 +66,9 @@ Bsetonn setonn 0 v=v(sweep)+v(startonn)
 Bsetoffn setoffn 0 v=v(sweep)+v(startoffn)
 Bsetonp setonp 0 v=v(sweep)+v(startonp)
 Bsetoffp setoffp 0 v=v(sweep)+v(startoffp)
-Sonn ctlonn setonn force 0 force
-Soffn ctloffn setoffn force 0 force
-Sonp ctlonp setonp force 0 force
-Soffp ctloffp setoffp force 0 force
+Sonn xcn.ctlon setonn force 0 force
+Soffn xcn.ctloff setoffn force 0 force
+Sonp xcp.ctlon setonp force 0 force
+Soffp xcp.ctloff setoffp force 0 force
 .model force sw vt=0.5 vh=0.1 ron=100 roff=1e12
 .model probe sw vt=0.5 vh=0.1 ron=1m roff=1e12

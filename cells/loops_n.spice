@@ -2,7 +2,7 @@
 
 .include gates.spice
 
-* Symmetric OTAs with PMOS pairs for inputs near vss, integrating on 5 pF to vdd so the
+* Symmetric OTAs with PMOS pairs for inputs near vss, integrating on 2 pF to vdd so the
 * source's gate drive ignores supply ripple. The tail is switched off while acq is low,
 * so the preset holds.
 
@@ -19,7 +19,7 @@ XNO ctl a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 p
 XNC c b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XPC c c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPO ctl c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XCI vdd ctl sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI vdd ctl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XPR ctl vpre acqb acq vdd vss tg
 .ends ea_on_n
 
@@ -38,7 +38,7 @@ XNO ctl a vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 
 XNC c b vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XPC c c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XPO ctl c vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XCI vdd ctl sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XCI vdd ctl sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 XPR ctl vpre acqb acq vdd vss tg
 .ends ea_off_n
 

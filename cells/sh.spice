@@ -12,13 +12,15 @@ XBB bb ref samp sampb vdd vss tgs
 XCSA sa ba sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 XCSB sb bb sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 
-* share onto 0.5 pF hold, so each cycle moves the hold halfway
+* share onto 0.125 pF hold, so each cycle moves the hold about 0.7 of the way
+* The hold's own pole, one minus that share, sets the floor of each loop's pole: with an even
+* share the loops rang at 0.87 a cycle on 2 pF integrators, and at 0.80 with this one.
 XRA ba vss share shareb vdd vss tg
 XRB bb vss share shareb vdd vss tg
 XHA sa ha share shareb vdd vss tg
 XHB sb hb share shareb vdd vss tg
-XCHA ha vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-XCHB hb vss sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+XCHA ha vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
+XCHB hb vss sky130_fd_pr__cap_mim_m3_1 w=7.9 l=7.9
 
 .ends sh
 

@@ -16,19 +16,20 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "trim.sp"
 TANK = ROOT / "benches" / "trim_tank.inc"
 
+CELLS = ["channel_n", "channel_p", "drv_n", "drv_p", "bias"]
 EDGES = {"steep": 0, "gentle": 1}
 OFFSET_CASE = 2
 # name, channel, reference-resistor node, control node
 SOURCES = [
-    ("n_on", "n", "xsn.ron", "ctlonn"),
-    ("n_off", "n", "xsn.roff", "ctloffn"),
-    ("p_on", "p", "xsp.ron", "ctlonp"),
-    ("p_off", "p", "xsp.roff", "ctloffp"),
+    ("n_on", "n", "xcn.ron", "xcn.ctlon"),
+    ("n_off", "n", "xcn.roff", "xcn.ctloff"),
+    ("p_on", "p", "xcp.ron", "xcp.ctlon"),
+    ("p_off", "p", "xcp.roff", "xcp.ctloff"),
 ]
 RANGE_VECTORS = ["v(sweep)", "v(vout)", "v(vref)", "v(ibn)", "v(ibp)"] + [f"v({node})" for _, _, node, _ in SOURCES]
 LOCK_VECTORS = ["v(vout)", "v(ac)", "v(gn)", "v(gp)", "v(vref)"] + [f"v({node})" for _, _, node, _ in SOURCES] + \
     [f"v({control})" for _, _, _, control in SOURCES]
-SAVED = list(dict.fromkeys(RANGE_VECTORS + LOCK_VECTORS + ["v(xsn.cmp)", "v(xsp.cmp)"]))
+SAVED = list(dict.fromkeys(RANGE_VECTORS + LOCK_VECTORS + ["v(xcn.cmp)", "v(xcp.cmp)"]))
 
 FIT_FIRST = 8
 FIT_CYCLES = 16
@@ -59,9 +60,10 @@ def note(text):
     print(f"trim: {text}", file=sys.stderr, flush=True)
 
 
-def figure_names():
-    names = [f"used_{source}_{edge}" for source, _, _, _ in SOURCES for edge in EDGES]
-    return names + ["offset_n_mv", "offset_p_mv", "on_slope_n_mv_ns", "on_slope_p_mv_ns"]
+def figure_names(edges=EDGES):
+    names = [f"used_{source}_{edge}" for source, _, _, _ in SOURCES for edge in edges]
+    names += ["offset_n_mv", "offset_p_mv"]
+    return names + (["on_slope_n_mv_ns", "on_slope_p_mv_ns"] if "steep" in edges else [])
 
 
 # Source range and lock point
@@ -288,19 +290,26 @@ def measure_offsets(log):
 
 # Control sections
 
+def start_source(source):
+    """The bench's source that holds a loop control's start, vstartonn for n_on."""
+    channel, kind = source.split("_")
+    return f"vstart{kind}{channel}"
+
+
 def lock_control(case, tag, starts=None):
     """Sweep the controls for the sources' ranges, start each loop, and lock."""
     lines = [f"alterparam case = {case}", "reset"] if case else []
     lines += ["let step = vsup/16", "dc vsweep 0 $&vsup $&step", f"write {tag}-range.raw {' '.join(RANGE_VECTORS)}"]
     for source, channel, node, control in SOURCES:
+        start = start_source(source)
         if starts is None:
             # Start mid-range; an NMOS-channel source is off with its control high
             off, on = ("length(v(sweep))-1", "0") if channel == "n" else ("0", "length(v(sweep))-1")
             lines += [f"let middle = (v({node})[{off}] + v({node})[{on}])/2",
-                      f"meas dc start{control} when v({node})=$&middle",
-                      f"alter vstart{control[3:]} = $&start{control}"]
+                      f"meas dc {start} when v({node})=$&middle",
+                      f"alter {start} = $&{start}"]
         else:
-            lines.append(f"alter vstart{control[3:]} = {starts[control]:.6f}")
+            lines.append(f"alter {start} = {starts[control]:.6f}")
     lines += ["tran 0.5n $&tend", f"write {tag}.raw {' '.join(LOCK_VECTORS)}"]
     return lines
 
@@ -308,14 +317,14 @@ def lock_control(case, tag, starts=None):
 def bisect_control(channel, low, high, high_below):
     keep_low, keep_high = ("low", "high") if high_below else ("high", "low")
     return [f"set low = {low}", f"set high = {high}",
-            "alter vprobe = $low", "op", f"let out = v(xs{channel}.cmp)", f'echo "trip_{channel}_at_low = $&out"',
-            "alter vprobe = $high", "op", f"let out = v(xs{channel}.cmp)", f'echo "trip_{channel}_at_high = $&out"',
+            "alter vprobe = $low", "op", f"let out = v(xc{channel}.cmp)", f'echo "trip_{channel}_at_low = $&out"',
+            "alter vprobe = $high", "op", f"let out = v(xc{channel}.cmp)", f'echo "trip_{channel}_at_high = $&out"',
             "repeat 14",
             "  let centre = ($low + $high)/2",
             '  set middle = "$&centre"',
             "  alter vprobe = $middle",
             "  op",
-            f"  let out = v(xs{channel}.cmp)",
+            f"  let out = v(xc{channel}.cmp)",
             "  if out > midsupply",
             f"    set {keep_low} = $middle",
             "  else",
@@ -337,6 +346,16 @@ def offset_control():
     return lines
 
 
+def schematics_to_add(netlist):
+    """Schematic files of the bench's blocks that the sign-off netlist does not define.
+
+    A configuration that checks one drawn block hands over only that block, extracted; the
+    blocks around it in this bench then run from their schematics."""
+    text = pathlib.Path(netlist).read_text(errors="replace")
+    defined = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.IGNORECASE | re.MULTILINE)}
+    return [ROOT / "cells" / f"{cell}.spice" for cell in CELLS if cell not in defined]
+
+
 def compose(folder, name, header, netlist, seed, control):
     """Deck of the bench with the models, the cells and the tank states ahead of it and the control after it."""
     title, _, body = DECK.read_text().partition("\n")
@@ -345,6 +364,7 @@ def compose(folder, name, header, netlist, seed, control):
              ".param MC_MM_SWITCH=1",
              f".option seed={seed}",
              f".include {netlist}",
+             *[f".include {path}" for path in schematics_to_add(netlist)],
              f".include {TANK}",
              body.rstrip(),
              "",
@@ -394,7 +414,14 @@ def same_draw(first, again):
             raise MeasureError(f"the mismatch draw changed between passes ({source}: {ends} then {again[source]})")
 
 
-def main():
+def main(arguments):
+    # Take the edges to lock at from the command line, both by default
+    unknown = [edge for edge in arguments if edge not in EDGES]
+    if unknown:
+        note(f"unknown edge {unknown[0]!r}; the edges are {', '.join(EDGES)}")
+        return 1
+    edges = {edge: case for edge, case in EDGES.items() if not arguments or edge in arguments}
+
     settings = {}
     for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_SEED"):
         settings[key] = os.environ.get(key)
@@ -406,6 +433,8 @@ def main():
         return 1
     folder = pathlib.Path(settings["SIGNOFF_DIR"])
     note(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {settings['SIGNOFF_SEED']}, in {folder}")
+    for path in schematics_to_add(settings["SIGNOFF_NETLIST"]):
+        note(f"{path.stem} is not in the sign-off netlist, so its schematic is included")
 
     def run(name, control, outputs):
         deck = compose(folder, name, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"],
@@ -415,7 +444,7 @@ def main():
     # Lock at both edges, then find the comparator trips
     control = []
     outputs = []
-    for edge, case in EDGES.items():
+    for edge, case in edges.items():
         control += lock_control(case, edge)
         outputs += [f"{edge}-range.raw", f"{edge}.raw"]
     passed, log = run("trim.sp", control + offset_control(), outputs)
@@ -424,7 +453,7 @@ def main():
 
     figures = {}
     missing = {}
-    for edge, case in EDGES.items():
+    for edge, case in edges.items():
         names = {source: f"used_{source}_{edge}" for source, _, _, _ in SOURCES}
         tag = edge
         try:
@@ -463,13 +492,13 @@ def main():
     figures.update(found)
     missing.update(lost)
 
-    for name in figure_names():
+    for name in figure_names(edges):
         if name in figures:
             print(f"{name} = {figures[name]:.6g}")
         else:
             note(f"{name} not measured: {missing.get(name, 'unknown reason')}")
-    return 1 if len(figures) < len(figure_names()) else 0
+    return 1 if len(figures) < len(figure_names(edges)) else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

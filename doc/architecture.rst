@@ -47,9 +47,9 @@ Blocks
      - Contents
    * - channel_n, channel_p
      - ``cells/channel_[np].spice``
-     - sensing block (``sense_[np]``: comparator, offset sources, two differential
-       sample-and-holds, gate detector, pulse generator) and two error amplifiers
-       (``ea_[np]``) integrating on MIM, with their preset
+     - comparator, offset sources, two differential sample-and-holds, gate detector and
+       pulse generator, with the loop amplifiers (``loops_[np]``: two error amplifiers
+       integrating on MIM, with their preset)
    * - drv_n, drv_p
      - ``cells/drv_[np].spice``
      - tapered buffers, power switches (MN 2 mm, MP 5 mm), passive-mode clamps, MP's well

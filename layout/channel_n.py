@@ -16,7 +16,7 @@ LYP = os.path.join(PDK_ROOT, "sky130A", "libs.tech", "klayout", "tech", "sky130A
 # Nets labelled in the top cell: the ports, then the nets that benches force or probe
 LABELS = ["ac", "ref", "vdd", "vss", "ib", "en", "acq", "vg", "out",
           "ctlon", "ctloff", "han", "hbn", "haf", "hbf", "nb",
-          "XS/ron", "XS/roff", "XS/cmp", "XS/soff", "XS/soffb"]
+          "ron", "roff", "cmp", "soff", "soffb"]
 
 # Device geometry, um
 E = 0.3          # diffusion beyond an end contact's centre
@@ -42,39 +42,39 @@ CAP_GAP = 1.5
 ROWS = [
     # pulse logic, comparator gain stage, bias and gate-timed sample
     dict(kind="n", wmax=4, side="up",
-         left=["XS/XP/XI8", "XS/XP/XI9", "XS/XP/XI24", "XS/XP/XI25", "XS/XP/XG6", "XS/XP/XI10",
-               "XS/XP/XI11", "XS/XP/XI12", "XS/XP/XI13", "XS/XP/XI14", "XS/XP/XI15",
-               "XS/XP/XI16", "XS/XP/XG7", "XS/XP/XI17", "XS/XGS1", "XS/XGS2", "XS/XGS3",
-               "XS/XP/XI1", "XS/XP/XI2", "XS/XP/XG1", "XS/XP/XG2", "XS/XNN", "XS/XPB", "XS/XPN",
+         left=["XP/XI8", "XP/XI9", "XP/XI24", "XP/XI25", "XP/XG6", "XP/XI10",
+               "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", "XP/XI15",
+               "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3",
+               "XP/XI1", "XP/XI2", "XP/XG1", "XP/XG2", "XNN", "XPB", "XPN",
                "XL/XIA", "XL/XNP", "XL/XPP"],
-         right=["XS/XOF1", "XS/XOF2", "XS/XOF3", "XS/XOF4", "XS/XOF5", "XS/XOF6",
-                "XS/XP/XI19", "XS/XP/XI20", "XS/XP/XI21", "XS/XP/XI22", "XS/XP/XG9", "XS/XP/XI23",
-                "XS/XP/XI3", "XS/XP/XI4", "XS/XP/XG3", "XS/XP/XG4", "XS/XP/XG5", "XS/XP/XI5",
-                "XS/XP/XI6", "XS/XP/XI7", "XS/XC/XM1", "XS/XC/XP1", "XS/XC/XI1", "XS/XC/XI2",
-                "XS/XC/XI3"]),
+         right=["XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
+                "XP/XI19", "XP/XI20", "XP/XI21", "XP/XI22", "XP/XG9", "XP/XI23",
+                "XP/XI3", "XP/XI4", "XP/XG3", "XP/XG4", "XP/XG5", "XP/XI5",
+                "XP/XI6", "XP/XI7", "XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2",
+                "XC/XI3"]),
     dict(kind="p", wmax=4, side="up", same_as=0),
 
     # samplers, comparator references and reference resistors
     dict(kind="n", wmax=5, side="up",
-         left=["XS/XHN/XTA", "XS/XHN/XTB", "XS/XHN/XBA", "XS/XHN/XBB", "XS/XHN/XRA", "XS/XHN/XRB",
-               "XS/XHN/XHA", "XS/XHN/XHB", "XS/XC/XTN", "XS/XC/XM2N", ("res", "XS/XC/XRN")],
-         right=["XS/XHF/XTA", "XS/XHF/XTB", "XS/XHF/XBA", "XS/XHF/XBB", "XS/XHF/XRA", "XS/XHF/XRB",
-                "XS/XHF/XHA", "XS/XHF/XHB", "XS/XC/XTF", "XS/XC/XM2F", ("res", "XS/XC/XRF")]),
+         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
+               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XM2N", ("res", "XC/XRN")],
+         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
+                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XM2F", ("res", "XC/XRF")]),
     dict(kind="p", wmax=5, side="up",
-         left=["XS/XHN/XTA", "XS/XHN/XTB", "XS/XHN/XBA", "XS/XHN/XBB", "XS/XHN/XRA", "XS/XHN/XRB",
-               "XS/XHN/XHA", "XS/XHN/XHB", "XS/XC/XTN", "XS/XC/XP2N", "XS/XSN"],
-         right=["XS/XHF/XTA", "XS/XHF/XTB", "XS/XHF/XBA", "XS/XHF/XBB", "XS/XHF/XRA", "XS/XHF/XRB",
-                "XS/XHF/XHA", "XS/XHF/XHB", "XS/XC/XTF", "XS/XC/XP2F", "XS/XSF"]),
+         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
+               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XP2N", "XSN"],
+         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
+                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XP2F", "XSF"]),
 
     # S/H capacitors, common-centroid: each sampling capacitor sits diagonal to its partner, and so
     # does each hold capacitor, so both pairs share the quad's centre; the two quads mirror each
     # other about the spine, which is the block's axis
     dict(kind="cap", side="down",
-         left=["XS/XHN/XCHB", "XS/XHN/XCSA", "XS/XC/XCN"],
-         right=["XS/XHF/XCHB", "XS/XHF/XCSA", "XS/XC/XCF"]),
+         left=["XHN/XCHB", "XHN/XCSA", "XC/XCN"],
+         right=["XHF/XCHB", "XHF/XCSA", "XC/XCF"]),
     dict(kind="cap", side="up",
-         left=["XS/XHN/XCSB", "XS/XHN/XCHA", "XS/XP/XI1/XC", "XS/XP/XI3/XC"],
-         right=["XS/XHF/XCSB", "XS/XHF/XCHA", "XS/XP/XI15/XC", "XS/XP/XI21/XC"]),
+         left=["XHN/XCSB", "XHN/XCHA", "XP/XI1/XC", "XP/XI3/XC"],
+         right=["XHF/XCSB", "XHF/XCHA", "XP/XI15/XC", "XP/XI21/XC"]),
 
     # loop amplifiers; the input pairs are interleaved ABBA in wells of their own
     dict(kind="n", wmax=8, side="up",

@@ -240,20 +240,20 @@ class Compliance(unittest.TestCase):
 class Edge(unittest.TestCase):
     """A whole edge from synthetic records: known reference levels give known shares."""
 
-    places = {"xsn.ron": 0.45, "xsn.roff": -0.2, "xsp.ron": 0.15, "xsp.roff": -0.6}
-    controls = {"xsn.ron": "ctlonn", "xsn.roff": "ctloffn", "xsp.ron": "ctlonp", "xsp.roff": "ctloffp"}
+    places = {"xcn.ron": 0.45, "xcn.roff": -0.2, "xcp.ron": 0.15, "xcp.roff": -0.6}
+    controls = {"xcn.ron": "xcn.ctlon", "xcn.roff": "xcn.ctloff", "xcp.ron": "xcp.ctlon", "xcp.roff": "xcp.ctloff"}
 
     def write(self, folder, cycles=trim.FIT_FIRST + trim.FIT_CYCLES):
         vout = 3.05
         control = np.linspace(0, vout, 129)
         rising = 1 / (1 + np.exp(-(control - 1.5) / 0.1))
-        ranges = {"xsn.ron": (0.11, 0.89), "xsn.roff": (0.056, 0.38), "xsp.ron": (2.99, 1.80),
-                  "xsp.roff": (3.02, 2.54)}
+        ranges = {"xcn.ron": (0.11, 0.89), "xcn.roff": (0.056, 0.38), "xcp.ron": (2.99, 1.80),
+                  "xcp.roff": (3.02, 2.54)}
         columns = {"v(v-sweep)": control, "v(sweep)": control, "v(vout)": np.full_like(control, vout),
                    "v(vref)": np.full_like(control, 1.19), "v(ibn)": np.full_like(control, 1.93), "v(ibp)": np.full_like(control, 1.92)}
         for node, (empty, full) in ranges.items():
             # An NMOS-channel source turns off with its control high, a PMOS-channel one low
-            share = 1 - rising if node.startswith("xsn") else rising
+            share = 1 - rising if node.startswith("xcn") else rising
             columns[f"v({node})"] = empty + (full - empty) * share
         names = list(columns)
         records.write_raw(folder / "steep-range.raw", columns, names)
@@ -299,18 +299,28 @@ class Deck(unittest.TestCase):
         print("deck: header, mismatch, seed and cells ahead of the bench")
         with tempfile.TemporaryDirectory() as scratch:
             folder = pathlib.Path(scratch)
+            netlist = folder / "cells.spice"
+            netlist.write_text("".join(f".subckt {cell} a b\n.ends\n" for cell in trim.CELLS))
             control = trim.lock_control(1, "gentle") + trim.offset_control()
-            lines = trim.compose(folder, "trim.sp", "/h/header.spice", "/h/cells.spice", "17",
+            lines = trim.compose(folder, "trim.sp", "/h/header.spice", str(netlist), "17",
                                  control).read_text().splitlines()
-        self.assertEqual(lines[1:5], [".include /h/header.spice", ".param MC_MM_SWITCH=1", ".option seed=17",
-                                      ".include /h/cells.spice"])
+        self.assertEqual(lines[1:6], [".include /h/header.spice", ".param MC_MM_SWITCH=1", ".option seed=17",
+                                      f".include {netlist}", f".include {trim.TANK}"])
         self.assertEqual(lines[-1], ".end")
         self.assertLess(lines.index(".control"), lines.index("alterparam case = 1"))
         self.assertIn("tran 0.5n $&tend", lines)
         self.assertIn("write gentle.raw " + " ".join(trim.LOCK_VECTORS), lines)
 
+    def test_blocks_missing_from_the_netlist_come_from_their_schematics(self):
+        print("deck: a netlist with only the drawn channel gets the other blocks' schematics")
+        with tempfile.TemporaryDirectory() as scratch:
+            netlist = pathlib.Path(scratch) / "cells.spice"
+            netlist.write_text(".SUBCKT channel_n ac ref vdd vss ib en acq vg out\n.ends\n")
+            added = [path.name for path in trim.schematics_to_add(netlist)]
+        self.assertEqual(added, ["channel_p.spice", "drv_n.spice", "drv_p.spice", "bias.spice"])
+
     def test_later_pass_starts_where_the_first_stopped(self):
-        starts = {"ctlonn": 1.51, "ctloffn": 1.62, "ctlonp": 1.73, "ctloffp": 1.84}
+        starts = {"xcn.ctlon": 1.51, "xcn.ctloff": 1.62, "xcp.ctlon": 1.73, "xcp.ctloff": 1.84}
         lines = trim.lock_control(0, "steep-2", starts)
         self.assertNotIn("reset", lines)
         for name, value in (("onn", 1.51), ("offn", 1.62), ("onp", 1.73), ("offp", 1.84)):
@@ -319,7 +329,7 @@ class Deck(unittest.TestCase):
     def test_missing_settings_fail(self):
         saved = {key: trim.os.environ.pop(key, None) for key in ("SIGNOFF_DIR", "SIGNOFF_SEED")}
         try:
-            self.assertEqual(trim.main(), 1)
+            self.assertEqual(trim.main([]), 1)
         finally:
             for key, value in saved.items():
                 if value is not None:
