@@ -42,9 +42,12 @@ layout_picture:
 test: setup seq
 	$(PYTHON) -m unittest discover -s tests -v
 
-# Run the tests and the sign-off
-check: test
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG)
+# Run the tests, draw the NMOS channel, and run the sign-off on every configuration
+# The drawn channel's configuration runs first; both verdicts are printed, and make fails
+# if either run does.
+CONFIGS := signoff/channel_n.toml $(CONFIG)
+check: test layout
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

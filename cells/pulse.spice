@@ -52,26 +52,29 @@ XI23 shoffb shoff vdd vss inv
 .ends pulse
 
 * delay cells: a starved pull-down on a MIM capacitor, quick reset
+* Each cell is eight (dly50 three) times the size that its delay needs alone, so that the
+* drawn wiring on c adds about a fifth at most; at the first size 60 fF of extracted wiring
+* made the 5 ns cells 60 ns long.
 .subckt dly50 a y nb vdd vss
-XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC c vss sky130_fd_pr__cap_mim_m3_1 w=5.1 l=5.1
+XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=9 L=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XC c vss sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
 XI c y vdd vss inv
 .ends dly50
 
 .subckt dly10 a y nb vdd vss
-XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC c vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC c vss sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 XI c y vdd vss inv
 .ends dly10
 
 .subckt dly5 a y nb vdd vss
-XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XC c vss sky130_fd_pr__cap_mim_m3_1 w=1.5 l=1.5
+XP c a vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XN c a s vss sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XS s nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XC c vss sky130_fd_pr__cap_mim_m3_1 w=6.4 l=6.4
 XI c y vdd vss inv
 .ends dly5
