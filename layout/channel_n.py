@@ -281,7 +281,9 @@ class Resistor:
         return [(fx(x0 + 0.2), self.nets[0]), (fx(free), self.nets[1])]
 
 
-# MIM capacitor with a via tab on its metal3 bottom plate and a metal4 top plate
+# MIM capacitor with a via tab on its metal3 bottom plate and a metal4 pad on its top plate
+# The pad is small and sits at the channel's side: Magic counts metal4 over the capacitor as
+# overlap on the bottom plate, and a strap over the whole plate added 0.08 fF/um2 to both nets.
 class Capacitor:
     def __init__(self, path, side):
         d = DEVICES[path]
@@ -301,13 +303,15 @@ class Capacitor:
         cx = x0 + PLATE
         s.add("m3", x0, y0, x0 + self.width, y0 + self.height)
         s.add("mimcap", cx, cy, cx + self.w, cy + self.l)
-        s.add("m4", cx + 0.1, cy + 0.1, cx + self.w - 0.1, cy + self.l - 0.1)
-        s.add("mimcc", cx + 0.2, cy + 0.2, cx + self.w - 0.2, cy + self.l - 0.2)
+        xt = cx + self.w / 2
+        yt = cy + 1.0 if down else cy + self.l - 1.0
+        s.add("m4", xt - 1.0, yt - 1.0, xt + 1.0, yt + 1.0)
+        s.add("mimcc", xt - 0.8, yt - 0.8, xt + 0.8, yt + 0.8)
         yv = y0 + PLATE_TAB / 2 if down else y0 + self.height - PLATE_TAB / 2
-        xb, xt = x0 + 0.6, cx + self.w / 2
+        xb = x0 + 0.6
         s.add("m3c", xb - 0.14, yv - 0.14, xb + 0.14, yv + 0.14)
         s.add("m2", xb - 0.19, yv - 0.19, xb + 0.19, yv + 0.19)
-        return [(xb, self.bottom_net, "m2", yv), (xt, self.top_net, "m4", cy + self.l / 2)]
+        return [(xb, self.bottom_net, "m2", yv), (xt, self.top_net, "m4", yt)]
 
 
 # Build the items of each row
