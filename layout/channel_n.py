@@ -37,22 +37,28 @@ PLATE = 0.3      # metal3 plate beyond a MIM top plate
 PLATE_TAB = 1.2  # metal3 plate tab that holds the bottom-plate via
 CAP_GAP = 1.5
 
+# Delay cell in row order: its capacitor sits beside its own pull-down, and the inverter's PMOS
+# comes before the charging PMOS so that c stays short in both rows
+def delay_cell(name):
+    return [name + "/XS", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
+
+
 # Rows from the bottom. Each side lists its items from the spine outwards; the left side is drawn
 # mirrored. A name stands for every device under that instance of the row's kind.
 ROWS = [
     # pulse logic, comparator gain stage, bias and gate-timed sample
     dict(kind="n", wmax=4, side="up",
          left=["XP/XI8", "XP/XI9", "XP/XI24", "XP/XI25", "XP/XG6", "XP/XI10",
-               "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", "XP/XI15",
+               "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", *delay_cell("XP/XI15"),
                "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3",
-               "XP/XI1", "XP/XI2", "XP/XG1", "XP/XG2", "XNN", "XPB", "XPN",
+               *delay_cell("XP/XI1"), "XP/XI2", "XP/XG1", "XP/XG2", "XNN", "XPB", "XPN",
                "XL/XIA", "XL/XNP", "XL/XPP"],
          right=["XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
-                "XP/XI19", "XP/XI20", "XP/XI21", "XP/XI22", "XP/XG9", "XP/XI23",
-                "XP/XI3", "XP/XI4", "XP/XG3", "XP/XG4", "XP/XG5", "XP/XI5",
+                "XP/XI19", "XP/XI20", *delay_cell("XP/XI21"), "XP/XI22", "XP/XG9", "XP/XI23",
+                *delay_cell("XP/XI3"), "XP/XI4", "XP/XG3", "XP/XG4", "XP/XG5", "XP/XI5",
                 "XP/XI6", "XP/XI7", "XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2",
                 "XC/XI3"]),
-    dict(kind="p", wmax=4, side="up", same_as=0),
+    dict(kind="p", wmax=4, side="up", same_as=0, align=True),
 
     # samplers, comparator references and reference resistors
     dict(kind="n", wmax=5, side="up",
@@ -60,7 +66,7 @@ ROWS = [
                "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XM2N", ("res", "XC/XRN")],
          right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
                 "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XM2F", ("res", "XC/XRF")]),
-    dict(kind="p", wmax=5, side="up",
+    dict(kind="p", wmax=5, side="up", align=True,
          left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
                "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XP2N", "XSN"],
          right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
@@ -73,14 +79,14 @@ ROWS = [
          left=["XHN/XCHB", "XHN/XCSA", "XC/XCN"],
          right=["XHF/XCHB", "XHF/XCSA", "XC/XCF"]),
     dict(kind="cap", side="up",
-         left=["XHN/XCSB", "XHN/XCHA", "XP/XI1/XC", "XP/XI3/XC"],
-         right=["XHF/XCSB", "XHF/XCHA", "XP/XI15/XC", "XP/XI21/XC"]),
+         left=["XHN/XCSB", "XHN/XCHA"],
+         right=["XHF/XCSB", "XHF/XCHA"]),
 
     # loop amplifiers; the input pairs are interleaved ABBA in wells of their own
     dict(kind="n", wmax=8, side="up",
          left=["XL/XEN/XPR", "XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO"],
          right=["XL/XEF/XPR", "XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO"]),
-    dict(kind="p", wmax=8, side="up",
+    dict(kind="p", wmax=8, side="up", align=True,
          left=["XL/XEN/XPR", "XL/XEN/XPO", "XL/XEN/XPC", "XL/XEN/XPS", "XL/XEN/XPT",
                ("pair", "XL/XEN/XPA", "XL/XEN/XPB")],
          right=["XL/XEF/XPR", "XL/XEF/XPO", "XL/XEF/XPC", "XL/XEF/XPS", "XL/XEF/XPT",
@@ -150,9 +156,10 @@ def kind_of(path):
     return "res"
 
 
+# Expand a name into its devices of a row's kind; an NMOS row also takes a capacitor by its name
 def expand(name, kind):
     if name in DEVICES:
-        return [name] if kind_of(name) == kind else []
+        return [name] if kind_of(name) in (kind, "cap" if kind == "n" else kind) else []
     return [p for p in DEVICES if p.startswith(name + "/") and kind_of(p) == kind]
 
 
@@ -216,6 +223,7 @@ class Strip:
 
 class Tap:
     width = 0.6
+    group = None
 
     def __init__(self, kind, net, height):
         self.kind, self.net, self.well, self.height = kind, net, net, height
@@ -318,6 +326,7 @@ class Capacitor:
 def items_for(row, names, mirrored):
     kind, out = row["kind"], []
     for name in names:
+        first = len(out)
         if isinstance(name, tuple) and name[0] == "res":
             out.append(Resistor(name[1]))
             out[-1].paths = [name[1]]
@@ -335,11 +344,17 @@ def items_for(row, names, mirrored):
         else:
             for path in expand(name, kind):
                 d = DEVICES[path]
+                if kind_of(path) == "cap":
+                    out.append(Capacitor(path, "up"))
+                    out[-1].paths, out[-1].well = [path], "vss"
+                    continue
                 count, fw = fingers(d["w"], row["wmax"])
                 drain, gate, source, body = d["nets"]
                 columns = [source if i % 2 == 0 else drain for i in range(count + 1)]
                 out.append(Strip(kind, fw, d["l"], columns, [gate] * count, body))
                 out[-1].paths = [path]
+        for item in out[first:]:
+            item.group = name if isinstance(name, str) else name[1]
     if mirrored:
         for item in out:
             item.mirror()
@@ -347,7 +362,7 @@ def items_for(row, names, mirrored):
         return out
 
     # Add taps at each well's ends and every few devices
-    height = max(i.height for i in out)
+    height = max(i.height for i in out if not isinstance(i, Capacitor))
     tapped, run = [], 0
     for item in out:
         before = tapped[-1].well if tapped else None
@@ -389,19 +404,53 @@ def gap_between(a, b, kind):
     return GAP
 
 
+# Split a row side into groups, each with the taps that lead into it
+def groups_of(items):
+    out, taps = [], []
+    for item in items:
+        if isinstance(item, Tap):
+            taps.append(item)
+        elif out and out[-1][0] == item.group:
+            out[-1][1].extend(taps + [item])
+            taps = []
+        else:
+            out.append((item.group, taps + [item]))
+            taps = []
+    if taps:
+        out.append((None, taps))
+    return out
+
+
 # Place items along x, outwards from the spine
-def place_x(row, half):
-    placed = []
-    for side, sign in (("left", -1), ("right", 1)):
-        edge, previous = half, None
-        for item in row["items"][side]:
-            if previous is not None:
-                edge += gap_between(previous, item, row["kind"])
-            x0 = edge if sign > 0 else -edge - item.width
-            placed.append((item, x0, side))
-            edge += item.width
-            previous = item
-    return placed
+# A row with align set starts each group that it shares with the row below at the same x, so that
+# a gate's NMOS and PMOS sit one above the other.
+def place_rows(rows, half):
+    for index, row in enumerate(rows):
+        row["placed"], row["starts"] = [], {}
+        below = rows[index - 1]["starts"] if row.get("align") else {}
+        for side, sign in (("left", -1), ("right", 1)):
+            edge, previous = half, None
+            for group, items in groups_of(row["items"][side]):
+                lead, last = 0.0, previous
+                for item in items:
+                    if last is not None:
+                        lead += gap_between(last, item, row["kind"])
+                    if not isinstance(item, Tap):
+                        break
+                    lead += item.width
+                    last = item
+                key = (side, group)
+                if key in below and key not in row["starts"]:
+                    edge = max(edge, below[key] - lead)
+                for item in items:
+                    if previous is not None:
+                        edge += gap_between(previous, item, row["kind"])
+                    if not isinstance(item, Tap):
+                        row["starts"].setdefault(key, edge)
+                    x0 = edge if sign > 0 else -edge - item.width
+                    row["placed"].append((item, x0, side))
+                    edge += item.width
+                    previous = item
 
 
 # Find the nets that need a trunk: those in more than one channel
@@ -438,8 +487,8 @@ spine_nets = [n for n in trunk_nets if crosses_caps(n)]
 HALF = (len(spine_nets) * TRUNK + 2.0) / 2
 
 # Dry run for terminal x positions, which do not depend on y
+place_rows(ROWS, HALF)
 for row in ROWS:
-    row["placed"] = place_x(row, HALF)
     scratch = Shapes()
     row["terminals"] = [t for item, x0, _ in row["placed"] for t in item.draw(scratch, x0, 0.0, 10.0)]
 mean_x = {}
@@ -469,7 +518,8 @@ for n in sorted(set(trunk_nets) - set(spine_nets),
     taken.append((x, span_rows[n]))
 
 
-# Assign tracks in a channel, left edge first; nets whose spans do not meet share a track
+# Assign tracks in a channel, each net on the lowest track that is free over its span
+# Short nets go first, so that they lie next to their row and few stubs cross them.
 def assign_tracks(terminals):
     spans = {}
     for t in terminals:
@@ -482,18 +532,18 @@ def assign_tracks(terminals):
         lo, hi = spans[n]
         if hi - lo < 0.8:
             spans[n] = (lo - 0.4, hi + 0.4)
-    ends, track_of = [], {}
-    for n in sorted(spans, key=lambda n: spans[n][0]):
+    tracks, track_of = [], {}
+    for n in sorted(spans, key=lambda n: (spans[n][1] - spans[n][0], n)):
         lo, hi = spans[n]
-        for i, end in enumerate(ends):
-            if end + 1.0 <= lo:
-                ends[i] = hi
-                track_of[n] = i
+        for i, taken in enumerate(tracks):
+            if all(hi + 1.0 <= a or b + 1.0 <= lo for a, b in taken):
                 break
         else:
-            track_of[n] = len(ends)
-            ends.append(hi)
-    return spans, track_of, len(ends)
+            i = len(tracks)
+            tracks.append([])
+        tracks[i].append((lo, hi))
+        track_of[n] = i
+    return spans, track_of, len(tracks)
 
 
 # Stack rows and channels from the bottom and draw everything
