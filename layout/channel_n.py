@@ -31,7 +31,8 @@ RES_PITCH = 1.4
 
 # Wiring geometry, um
 TRACK = 0.8      # metal3 track pitch in a channel
-TRUNK = 0.9      # metal4 trunk pitch in the spine
+TRUNK = 0.9      # metal4 trunk pitch
+SPINE = 1.6      # metal4 trunk pitch in the spine, wider against coupling along its length
 ROW_GAP = 2.0
 PLATE = 0.3      # metal3 plate beyond a MIM top plate
 PLATE_TAB = 1.2  # metal3 plate tab that holds the bottom-plate via
@@ -43,6 +44,11 @@ def delay_cell(name):
     return [name + "/XS", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
 
 
+# Sampler switches from the spine outwards, under their capacitors
+def sampler(name):
+    return [name + "/" + n for n in ("XRB", "XBB", "XTB", "XHB", "XHA", "XTA", "XBA", "XRA")]
+
+
 # Rows from the bottom. Each side lists its items from the spine outwards; the left side is drawn
 # mirrored. A name stands for every device under that instance of the row's kind.
 ROWS = [
@@ -50,47 +56,39 @@ ROWS = [
     dict(kind="n", wmax=4, side="up",
          left=["XP/XI8", "XP/XI9", "XP/XI24", "XP/XI25", "XP/XG6", "XP/XI10",
                "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", *delay_cell("XP/XI15"),
-               "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3",
-               *delay_cell("XP/XI1"), "XP/XI2", "XP/XG1", "XP/XG2", "XNN", "XPB", "XPN",
-               "XL/XIA", "XL/XNP", "XL/XPP"],
-         right=["XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
-                "XP/XI19", "XP/XI20", *delay_cell("XP/XI21"), "XP/XI22", "XP/XG9", "XP/XI23",
-                *delay_cell("XP/XI3"), "XP/XI4", "XP/XG3", "XP/XG4", "XP/XG5", "XP/XI5",
-                "XP/XI6", "XP/XI7", "XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2",
-                "XC/XI3"]),
+               "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3", "XNN", "XPB", "XPN",
+               "XL/XIA", "XL/XNP", "XL/XPP", "XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
+               "XP/XI19", "XP/XI20", *delay_cell("XP/XI21"), "XP/XI22", "XP/XG9", "XP/XI23"],
+         right=["XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2", "XC/XI3", "XP/XG2", "XP/XG4",
+                "XP/XG5", "XP/XG1", "XP/XI2", *delay_cell("XP/XI1"), "XP/XI5", "XP/XG3",
+                "XP/XI4", *delay_cell("XP/XI3"), "XP/XI6", "XP/XI7"]),
     dict(kind="p", wmax=4, side="up", same_as=0, align=True),
 
-    # samplers, comparator references and reference resistors
+    # comparator references, samplers and reference resistors; each sampler is ordered to mirror
+    # its capacitors above
     dict(kind="n", wmax=5, side="up",
-         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
-               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XM2N", ("res", "XC/XRN")],
-         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
-                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XM2F", ("res", "XC/XRF")]),
+         left=["XC/XTN", "XC/XM2N", *sampler("XHN"), ("res", "XC/XRN")],
+         right=["XC/XTF", "XC/XM2F", *sampler("XHF"), ("res", "XC/XRF")]),
     dict(kind="p", wmax=5, side="up", align=True,
-         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
-               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XP2N", "XSN"],
-         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
-                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XP2F", "XSF"]),
+         left=["XC/XTN", "XC/XP2N", *sampler("XHN"), "XSN"],
+         right=["XC/XTF", "XC/XP2F", *sampler("XHF"), "XSF"]),
 
-    # S/H capacitors, common-centroid: each sampling capacitor sits diagonal to its partner, and so
-    # does each hold capacitor, so both pairs share the quad's centre; the two quads mirror each
-    # other about the spine, which is the block's axis
+    # S/H capacitors in one row, common-centroid: the hold pair in the middle and the sampling
+    # pair around it, so that every plate is wired down to its switches alike; the two sides
+    # mirror each other about the spine, which is the block's axis
     dict(kind="cap", side="down",
-         left=["XHN/XCHB", "XHN/XCSA", "XC/XCN"],
-         right=["XHF/XCHB", "XHF/XCSA", "XC/XCF"]),
-    dict(kind="cap", side="up",
-         left=["XHN/XCSB", "XHN/XCHA"],
-         right=["XHF/XCSB", "XHF/XCHA"]),
+         left=["XC/XCN", "XHN/XCSB", "XHN/XCHB", "XHN/XCHA", "XHN/XCSA"],
+         right=["XC/XCF", "XHF/XCSB", "XHF/XCHB", "XHF/XCHA", "XHF/XCSA"]),
 
     # loop amplifiers; the input pairs are interleaved ABBA in wells of their own
     dict(kind="n", wmax=8, side="up",
-         left=["XL/XEN/XPR", "XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO"],
-         right=["XL/XEF/XPR", "XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO"]),
+         left=["XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO", "XL/XEN/XPR"],
+         right=["XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO", "XL/XEF/XPR"]),
     dict(kind="p", wmax=8, side="up", align=True,
-         left=["XL/XEN/XPR", "XL/XEN/XPO", "XL/XEN/XPC", "XL/XEN/XPS", "XL/XEN/XPT",
-               ("pair", "XL/XEN/XPA", "XL/XEN/XPB")],
-         right=["XL/XEF/XPR", "XL/XEF/XPO", "XL/XEF/XPC", "XL/XEF/XPS", "XL/XEF/XPT",
-                ("pair", "XL/XEF/XPA", "XL/XEF/XPB")]),
+         left=[("pair", "XL/XEN/XPA", "XL/XEN/XPB"), "XL/XEN/XPT", "XL/XEN/XPS",
+               "XL/XEN/XPC", "XL/XEN/XPO", "XL/XEN/XPR"],
+         right=[("pair", "XL/XEF/XPA", "XL/XEF/XPB"), "XL/XEF/XPT", "XL/XEF/XPS",
+                "XL/XEF/XPC", "XL/XEF/XPO", "XL/XEF/XPR"]),
 
     # integrators
     dict(kind="cap", side="up", left=["XL/XEN/XCI"], right=["XL/XEF/XCI"]),
@@ -474,17 +472,23 @@ for index, nets in enumerate(row_nets):
         first, last = span_rows.get(n, (index, index))
         span_rows[n] = (min(first, index), max(last, index))
 trunk_nets = sorted(n for n in span_rows if span_rows[n][0] < span_rows[n][1])
-cap_rows = [i for i, row in enumerate(ROWS) if row["kind"] == "cap"]
+cap_rows = [k for k, row in enumerate(ROWS)
+            if any(isinstance(i, Capacitor) for side in ("left", "right") for i in row["items"][side])]
 
 
+# A trunk crosses a row's capacitors unless it ends in the channel on their near side
 def crosses_caps(n):
     first, last = span_rows[n]
-    return any(first <= k <= last for k in cap_rows)
+    for k in cap_rows:
+        up = ROWS[k]["side"] == "up"
+        if first < k < last or (k == first and not up) or (k == last and up):
+            return True
+    return False
 
 
 # Keep a spine between the halves for the trunks that pass capacitor rows
 spine_nets = [n for n in trunk_nets if crosses_caps(n)]
-HALF = (len(spine_nets) * TRUNK + 2.0) / 2
+HALF = (len(spine_nets) * SPINE + 2.0) / 2
 
 # Dry run for terminal x positions, which do not depend on y
 place_rows(ROWS, HALF)
@@ -499,11 +503,12 @@ mean_x = {n: sum(xs) / len(xs) for n, xs in mean_x.items()}
 
 # Put spine trunks in order of their nets' mean x, so that left nets stay left
 spine_nets.sort(key=lambda n: mean_x[n])
-TRUNK_X = {n: -HALF + 1.0 + TRUNK * (i + 0.5) for i, n in enumerate(spine_nets)}
+TRUNK_X = {n: -HALF + 1.0 + SPINE * (i + 0.5) for i, n in enumerate(spine_nets)}
 
 # Put every other trunk on the free column nearest its net's mean x; metal4 is free there except
-# for other trunks and the spine
+# for other trunks, the spine and the capacitors' top-plate leads
 taken = [(TRUNK_X[n], span_rows[n]) for n in spine_nets]
+taken += [(t[0], (k, k)) for k, row in enumerate(ROWS) for t in row["terminals"] if t[2:3] == ("m4",)]
 for n in sorted(set(trunk_nets) - set(spine_nets),
                 key=lambda n: (span_rows[n][0] - span_rows[n][1], n)):
     first, last = span_rows[n]
