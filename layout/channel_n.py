@@ -32,11 +32,12 @@ RES_PITCH = 1.4
 # Wiring geometry, um
 TRACK = 0.8      # metal3 track pitch in a channel
 TRUNK = 0.9      # metal4 trunk pitch
-SPINE = 1.6      # metal4 trunk pitch in the spine, wider against coupling along its length
+SPINE = 8.0      # gap between the halves
+CAP_CLEAR = 1.0  # trunk centre to a capacitor's metal3 edge
 ROW_GAP = 2.0
 PLATE = 0.3      # metal3 plate beyond a MIM top plate
 PLATE_TAB = 1.2  # metal3 plate tab that holds the bottom-plate via
-CAP_GAP = 1.5
+CAP_GAP = 2.6
 
 # Delay cell in row order: its capacitor sits beside its own pull-down, and the inverter's PMOS
 # comes before the charging PMOS so that c stays short in both rows
@@ -57,7 +58,7 @@ ROWS = [
          left=["XP/XI8", "XP/XI9", "XP/XI24", "XP/XI25", "XP/XG6", "XP/XI10",
                "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", *delay_cell("XP/XI15"),
                "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3", "XNN", "XPB", "XPN",
-               "XL/XIA", "XL/XNP", "XL/XPP", "XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
+               "XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
                "XP/XI19", "XP/XI20", *delay_cell("XP/XI21"), "XP/XI22", "XP/XG9", "XP/XI23"],
          right=["XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2", "XC/XI3", "XP/XG2", "XP/XG4",
                 "XP/XG5", "XP/XG1", "XP/XI2", *delay_cell("XP/XI1"), "XP/XI5", "XP/XG3",
@@ -82,11 +83,12 @@ ROWS = [
 
     # loop amplifiers; the input pairs are interleaved ABBA in wells of their own
     dict(kind="n", wmax=8, side="up",
-         left=["XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO", "XL/XEN/XPR"],
+         left=["XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO", "XL/XEN/XPR",
+               "XL/XIA", "XL/XNP", "XL/XPP"],
          right=["XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO", "XL/XEF/XPR"]),
     dict(kind="p", wmax=8, side="up", align=True,
          left=[("pair", "XL/XEN/XPA", "XL/XEN/XPB"), "XL/XEN/XPT", "XL/XEN/XPS",
-               "XL/XEN/XPC", "XL/XEN/XPO", "XL/XEN/XPR"],
+               "XL/XEN/XPC", "XL/XEN/XPO", "XL/XEN/XPR", "XL/XIA", "XL/XNP", "XL/XPP"],
          right=[("pair", "XL/XEF/XPA", "XL/XEF/XPB"), "XL/XEF/XPT", "XL/XEF/XPS",
                 "XL/XEF/XPC", "XL/XEF/XPO", "XL/XEF/XPR"]),
 
@@ -486,9 +488,8 @@ def crosses_caps(n):
     return False
 
 
-# Keep a spine between the halves for the trunks that pass capacitor rows
-spine_nets = [n for n in trunk_nets if crosses_caps(n)]
-HALF = (len(spine_nets) * SPINE + 2.0) / 2
+# Leave a spine between the halves, free for trunks
+HALF = SPINE / 2
 
 # Dry run for terminal x positions, which do not depend on y
 place_rows(ROWS, HALF)
@@ -501,21 +502,29 @@ for row in ROWS:
         mean_x.setdefault(t[1], []).append(t[0])
 mean_x = {n: sum(xs) / len(xs) for n, xs in mean_x.items()}
 
-# Put spine trunks in order of their nets' mean x, so that left nets stay left
-spine_nets.sort(key=lambda n: mean_x[n])
-TRUNK_X = {n: -HALF + 1.0 + SPINE * (i + 0.5) for i, n in enumerate(spine_nets)}
 
-# Put every other trunk on the free column nearest its net's mean x; metal4 is free there except
-# for other trunks, the spine and the capacitors' top-plate leads
-taken = [(TRUNK_X[n], span_rows[n]) for n in spine_nets]
-taken += [(t[0], (k, k)) for k, row in enumerate(ROWS) for t in row["terminals"] if t[2:3] == ("m4",)]
-for n in sorted(set(trunk_nets) - set(spine_nets),
-                key=lambda n: (span_rows[n][0] - span_rows[n][1], n)):
+# Tell whether a trunk at x would run over a capacitor
+def over_caps(n, x):
     first, last = span_rows[n]
-    home = round(mean_x[n] / TRUNK) * TRUNK
-    for step in range(2000):
-        x = home + TRUNK * ((step + 1) // 2) * (1 if step % 2 else -1)
-        if abs(x) < HALF + TRUNK:
+    for k in cap_rows:
+        up = ROWS[k]["side"] == "up"
+        if first < k < last or (k == first and not up) or (k == last and up):
+            for item, x0, _ in ROWS[k]["placed"]:
+                if isinstance(item, Capacitor) and x0 - CAP_CLEAR < x < x0 + item.width + CAP_CLEAR:
+                    return True
+    return False
+
+
+# Put each trunk on the free column nearest its net's mean x, the shortest of those that pass
+# capacitor rows first; metal4 is free there except for other trunks, the capacitors and their top-plate leads
+TRUNK_X = {}
+taken = [(t[0], (k, k)) for k, row in enumerate(ROWS) for t in row["terminals"] if t[2:3] == ("m4",)]
+for n in sorted(trunk_nets, key=lambda n: (not crosses_caps(n), (span_rows[n][1] - span_rows[n][0]) * (1 if crosses_caps(n) else -1), n)):
+    first, last = span_rows[n]
+    home = round(mean_x[n], 1)
+    for step in range(40000):
+        x = round(home + 0.1 * ((step + 1) // 2) * (1 if step % 2 else -1), 1)
+        if over_caps(n, x):
             continue
         if all(abs(x - xo) >= TRUNK or ro[1] < first or ro[0] > last for xo, ro in taken):
             break
