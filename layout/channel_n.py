@@ -31,11 +31,24 @@ RES_PITCH = 1.4
 
 # Wiring geometry, um
 TRACK = 0.8      # metal3 track pitch in a channel
-TRUNK = 0.9      # metal4 trunk pitch in the spine
+TRUNK = 0.9      # metal4 trunk pitch
+SPINE = 8.0      # gap between the halves
+CAP_CLEAR = 1.0  # trunk centre to a capacitor's metal3 edge
 ROW_GAP = 2.0
 PLATE = 0.3      # metal3 plate beyond a MIM top plate
 PLATE_TAB = 1.2  # metal3 plate tab that holds the bottom-plate via
-CAP_GAP = 1.5
+CAP_GAP = 2.6
+
+# Delay cell in row order: its capacitor sits beside its own pull-down, and the inverter's PMOS
+# comes before the charging PMOS so that c stays short in both rows
+def delay_cell(name):
+    return [name + "/XS", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
+
+
+# Sampler switches from the spine outwards, under their capacitors
+def sampler(name):
+    return [name + "/" + n for n in ("XRB", "XBB", "XTB", "XHB", "XHA", "XTA", "XBA", "XRA")]
+
 
 # Rows from the bottom. Each side lists its items from the spine outwards; the left side is drawn
 # mirrored. A name stands for every device under that instance of the row's kind.
@@ -43,48 +56,41 @@ ROWS = [
     # pulse logic, comparator gain stage, bias and gate-timed sample
     dict(kind="n", wmax=4, side="up",
          left=["XP/XI8", "XP/XI9", "XP/XI24", "XP/XI25", "XP/XG6", "XP/XI10",
-               "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", "XP/XI15",
-               "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3",
-               "XP/XI1", "XP/XI2", "XP/XG1", "XP/XG2", "XNN", "XPB", "XPN",
-               "XL/XIA", "XL/XNP", "XL/XPP"],
-         right=["XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
-                "XP/XI19", "XP/XI20", "XP/XI21", "XP/XI22", "XP/XG9", "XP/XI23",
-                "XP/XI3", "XP/XI4", "XP/XG3", "XP/XG4", "XP/XG5", "XP/XI5",
-                "XP/XI6", "XP/XI7", "XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2",
-                "XC/XI3"]),
-    dict(kind="p", wmax=4, side="up", same_as=0),
+               "XP/XI11", "XP/XI12", "XP/XI13", "XP/XI14", *delay_cell("XP/XI15"),
+               "XP/XI16", "XP/XG7", "XP/XI17", "XGS1", "XGS2", "XGS3", "XNN", "XPB", "XPN",
+               "XOF1", "XOF2", "XOF3", "XOF4", "XOF5", "XOF6",
+               "XP/XI19", "XP/XI20", *delay_cell("XP/XI21"), "XP/XI22", "XP/XG9", "XP/XI23"],
+         right=["XC/XM1", "XC/XP1", "XC/XI1", "XC/XI2", "XC/XI3", "XP/XG2", "XP/XG4",
+                "XP/XG5", "XP/XG1", "XP/XI2", *delay_cell("XP/XI1"), "XP/XI5", "XP/XG3",
+                "XP/XI4", *delay_cell("XP/XI3"), "XP/XI6", "XP/XI7"]),
+    dict(kind="p", wmax=4, side="up", same_as=0, align=True),
 
-    # samplers, comparator references and reference resistors
+    # comparator references, samplers and reference resistors; each sampler is ordered to mirror
+    # its capacitors above
     dict(kind="n", wmax=5, side="up",
-         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
-               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XM2N", ("res", "XC/XRN")],
-         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
-                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XM2F", ("res", "XC/XRF")]),
-    dict(kind="p", wmax=5, side="up",
-         left=["XHN/XTA", "XHN/XTB", "XHN/XBA", "XHN/XBB", "XHN/XRA", "XHN/XRB",
-               "XHN/XHA", "XHN/XHB", "XC/XTN", "XC/XP2N", "XSN"],
-         right=["XHF/XTA", "XHF/XTB", "XHF/XBA", "XHF/XBB", "XHF/XRA", "XHF/XRB",
-                "XHF/XHA", "XHF/XHB", "XC/XTF", "XC/XP2F", "XSF"]),
+         left=["XC/XTN", "XC/XM2N", *sampler("XHN"), ("res", "XC/XRN")],
+         right=["XC/XTF", "XC/XM2F", *sampler("XHF"), ("res", "XC/XRF")]),
+    dict(kind="p", wmax=5, side="up", align=True,
+         left=["XC/XTN", "XC/XP2N", *sampler("XHN"), "XSN"],
+         right=["XC/XTF", "XC/XP2F", *sampler("XHF"), "XSF"]),
 
-    # S/H capacitors, common-centroid: each sampling capacitor sits diagonal to its partner, and so
-    # does each hold capacitor, so both pairs share the quad's centre; the two quads mirror each
-    # other about the spine, which is the block's axis
+    # S/H capacitors in one row, common-centroid: the hold pair in the middle and the sampling
+    # pair around it, so that every plate is wired down to its switches alike; the two sides
+    # mirror each other about the spine, which is the block's axis
     dict(kind="cap", side="down",
-         left=["XHN/XCHB", "XHN/XCSA", "XC/XCN"],
-         right=["XHF/XCHB", "XHF/XCSA", "XC/XCF"]),
-    dict(kind="cap", side="up",
-         left=["XHN/XCSB", "XHN/XCHA", "XP/XI1/XC", "XP/XI3/XC"],
-         right=["XHF/XCSB", "XHF/XCHA", "XP/XI15/XC", "XP/XI21/XC"]),
+         left=["XC/XCN", "XHN/XCSB", "XHN/XCHB", "XHN/XCHA", "XHN/XCSA"],
+         right=["XC/XCF", "XHF/XCSB", "XHF/XCHB", "XHF/XCHA", "XHF/XCSA"]),
 
     # loop amplifiers; the input pairs are interleaved ABBA in wells of their own
     dict(kind="n", wmax=8, side="up",
-         left=["XL/XEN/XPR", "XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO"],
-         right=["XL/XEF/XPR", "XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO"]),
-    dict(kind="p", wmax=8, side="up",
-         left=["XL/XEN/XPR", "XL/XEN/XPO", "XL/XEN/XPC", "XL/XEN/XPS", "XL/XEN/XPT",
-               ("pair", "XL/XEN/XPA", "XL/XEN/XPB")],
-         right=["XL/XEF/XPR", "XL/XEF/XPO", "XL/XEF/XPC", "XL/XEF/XPS", "XL/XEF/XPT",
-                ("pair", "XL/XEF/XPA", "XL/XEF/XPB")]),
+         left=["XL/XEN/XNA", "XL/XEN/XNB", "XL/XEN/XNC", "XL/XEN/XNO", "XL/XEN/XPR",
+               "XL/XIA", "XL/XNP", "XL/XPP"],
+         right=["XL/XEF/XNA", "XL/XEF/XNB", "XL/XEF/XNC", "XL/XEF/XNO", "XL/XEF/XPR"]),
+    dict(kind="p", wmax=8, side="up", align=True,
+         left=[("pair", "XL/XEN/XPA", "XL/XEN/XPB"), "XL/XEN/XPT", "XL/XEN/XPS",
+               "XL/XEN/XPC", "XL/XEN/XPO", "XL/XEN/XPR", "XL/XIA", "XL/XNP", "XL/XPP"],
+         right=[("pair", "XL/XEF/XPA", "XL/XEF/XPB"), "XL/XEF/XPT", "XL/XEF/XPS",
+                "XL/XEF/XPC", "XL/XEF/XPO", "XL/XEF/XPR"]),
 
     # integrators
     dict(kind="cap", side="up", left=["XL/XEN/XCI"], right=["XL/XEF/XCI"]),
@@ -150,9 +156,10 @@ def kind_of(path):
     return "res"
 
 
+# Expand a name into its devices of a row's kind; an NMOS row also takes a capacitor by its name
 def expand(name, kind):
     if name in DEVICES:
-        return [name] if kind_of(name) == kind else []
+        return [name] if kind_of(name) in (kind, "cap" if kind == "n" else kind) else []
     return [p for p in DEVICES if p.startswith(name + "/") and kind_of(p) == kind]
 
 
@@ -216,6 +223,7 @@ class Strip:
 
 class Tap:
     width = 0.6
+    group = None
 
     def __init__(self, kind, net, height):
         self.kind, self.net, self.well, self.height = kind, net, net, height
@@ -281,7 +289,9 @@ class Resistor:
         return [(fx(x0 + 0.2), self.nets[0]), (fx(free), self.nets[1])]
 
 
-# MIM capacitor with a via tab on its metal3 bottom plate and a metal4 top plate
+# MIM capacitor with a via tab on its metal3 bottom plate and a metal4 pad on its top plate
+# The pad is small and sits at the channel's side: Magic counts metal4 over the capacitor as
+# overlap on the bottom plate, and a strap over the whole plate added 0.08 fF/um2 to both nets.
 class Capacitor:
     def __init__(self, path, side):
         d = DEVICES[path]
@@ -301,19 +311,22 @@ class Capacitor:
         cx = x0 + PLATE
         s.add("m3", x0, y0, x0 + self.width, y0 + self.height)
         s.add("mimcap", cx, cy, cx + self.w, cy + self.l)
-        s.add("m4", cx + 0.1, cy + 0.1, cx + self.w - 0.1, cy + self.l - 0.1)
-        s.add("mimcc", cx + 0.2, cy + 0.2, cx + self.w - 0.2, cy + self.l - 0.2)
+        xt = cx + self.w / 2
+        yt = cy + 1.0 if down else cy + self.l - 1.0
+        s.add("m4", xt - 1.0, yt - 1.0, xt + 1.0, yt + 1.0)
+        s.add("mimcc", xt - 0.8, yt - 0.8, xt + 0.8, yt + 0.8)
         yv = y0 + PLATE_TAB / 2 if down else y0 + self.height - PLATE_TAB / 2
-        xb, xt = x0 + 0.6, cx + self.w / 2
+        xb = x0 + 0.6
         s.add("m3c", xb - 0.14, yv - 0.14, xb + 0.14, yv + 0.14)
         s.add("m2", xb - 0.19, yv - 0.19, xb + 0.19, yv + 0.19)
-        return [(xb, self.bottom_net, "m2", yv), (xt, self.top_net, "m4", cy + self.l / 2)]
+        return [(xb, self.bottom_net, "m2", yv), (xt, self.top_net, "m4", yt)]
 
 
 # Build the items of each row
 def items_for(row, names, mirrored):
     kind, out = row["kind"], []
     for name in names:
+        first = len(out)
         if isinstance(name, tuple) and name[0] == "res":
             out.append(Resistor(name[1]))
             out[-1].paths = [name[1]]
@@ -331,11 +344,17 @@ def items_for(row, names, mirrored):
         else:
             for path in expand(name, kind):
                 d = DEVICES[path]
+                if kind_of(path) == "cap":
+                    out.append(Capacitor(path, "up"))
+                    out[-1].paths, out[-1].well = [path], "vss"
+                    continue
                 count, fw = fingers(d["w"], row["wmax"])
                 drain, gate, source, body = d["nets"]
                 columns = [source if i % 2 == 0 else drain for i in range(count + 1)]
                 out.append(Strip(kind, fw, d["l"], columns, [gate] * count, body))
                 out[-1].paths = [path]
+        for item in out[first:]:
+            item.group = name if isinstance(name, str) else name[1]
     if mirrored:
         for item in out:
             item.mirror()
@@ -343,7 +362,7 @@ def items_for(row, names, mirrored):
         return out
 
     # Add taps at each well's ends and every few devices
-    height = max(i.height for i in out)
+    height = max(i.height for i in out if not isinstance(i, Capacitor))
     tapped, run = [], 0
     for item in out:
         before = tapped[-1].well if tapped else None
@@ -385,19 +404,53 @@ def gap_between(a, b, kind):
     return GAP
 
 
+# Split a row side into groups, each with the taps that lead into it
+def groups_of(items):
+    out, taps = [], []
+    for item in items:
+        if isinstance(item, Tap):
+            taps.append(item)
+        elif out and out[-1][0] == item.group:
+            out[-1][1].extend(taps + [item])
+            taps = []
+        else:
+            out.append((item.group, taps + [item]))
+            taps = []
+    if taps:
+        out.append((None, taps))
+    return out
+
+
 # Place items along x, outwards from the spine
-def place_x(row, half):
-    placed = []
-    for side, sign in (("left", -1), ("right", 1)):
-        edge, previous = half, None
-        for item in row["items"][side]:
-            if previous is not None:
-                edge += gap_between(previous, item, row["kind"])
-            x0 = edge if sign > 0 else -edge - item.width
-            placed.append((item, x0, side))
-            edge += item.width
-            previous = item
-    return placed
+# A row with align set starts each group that it shares with the row below at the same x, so that
+# a gate's NMOS and PMOS sit one above the other.
+def place_rows(rows, half):
+    for index, row in enumerate(rows):
+        row["placed"], row["starts"] = [], {}
+        below = rows[index - 1]["starts"] if row.get("align") else {}
+        for side, sign in (("left", -1), ("right", 1)):
+            edge, previous = half, None
+            for group, items in groups_of(row["items"][side]):
+                lead, last = 0.0, previous
+                for item in items:
+                    if last is not None:
+                        lead += gap_between(last, item, row["kind"])
+                    if not isinstance(item, Tap):
+                        break
+                    lead += item.width
+                    last = item
+                key = (side, group)
+                if key in below and key not in row["starts"]:
+                    edge = max(edge, below[key] - lead)
+                for item in items:
+                    if previous is not None:
+                        edge += gap_between(previous, item, row["kind"])
+                    if not isinstance(item, Tap):
+                        row["starts"].setdefault(key, edge)
+                    x0 = edge if sign > 0 else -edge - item.width
+                    row["placed"].append((item, x0, side))
+                    edge += item.width
+                    previous = item
 
 
 # Find the nets that need a trunk: those in more than one channel
@@ -421,21 +474,26 @@ for index, nets in enumerate(row_nets):
         first, last = span_rows.get(n, (index, index))
         span_rows[n] = (min(first, index), max(last, index))
 trunk_nets = sorted(n for n in span_rows if span_rows[n][0] < span_rows[n][1])
-cap_rows = [i for i, row in enumerate(ROWS) if row["kind"] == "cap"]
+cap_rows = [k for k, row in enumerate(ROWS)
+            if any(isinstance(i, Capacitor) for side in ("left", "right") for i in row["items"][side])]
 
 
+# A trunk crosses a row's capacitors unless it ends in the channel on their near side
 def crosses_caps(n):
     first, last = span_rows[n]
-    return any(first <= k <= last for k in cap_rows)
+    for k in cap_rows:
+        up = ROWS[k]["side"] == "up"
+        if first < k < last or (k == first and not up) or (k == last and up):
+            return True
+    return False
 
 
-# Keep a spine between the halves for the trunks that pass capacitor rows
-spine_nets = [n for n in trunk_nets if crosses_caps(n)]
-HALF = (len(spine_nets) * TRUNK + 2.0) / 2
+# Leave a spine between the halves, free for trunks
+HALF = SPINE / 2
 
 # Dry run for terminal x positions, which do not depend on y
+place_rows(ROWS, HALF)
 for row in ROWS:
-    row["placed"] = place_x(row, HALF)
     scratch = Shapes()
     row["terminals"] = [t for item, x0, _ in row["placed"] for t in item.draw(scratch, x0, 0.0, 10.0)]
 mean_x = {}
@@ -444,20 +502,29 @@ for row in ROWS:
         mean_x.setdefault(t[1], []).append(t[0])
 mean_x = {n: sum(xs) / len(xs) for n, xs in mean_x.items()}
 
-# Put spine trunks in order of their nets' mean x, so that left nets stay left
-spine_nets.sort(key=lambda n: mean_x[n])
-TRUNK_X = {n: -HALF + 1.0 + TRUNK * (i + 0.5) for i, n in enumerate(spine_nets)}
 
-# Put every other trunk on the free column nearest its net's mean x; metal4 is free there except
-# for other trunks and the spine
-taken = [(TRUNK_X[n], span_rows[n]) for n in spine_nets]
-for n in sorted(set(trunk_nets) - set(spine_nets),
-                key=lambda n: (span_rows[n][0] - span_rows[n][1], n)):
+# Tell whether a trunk at x would run over a capacitor
+def over_caps(n, x):
     first, last = span_rows[n]
-    home = round(mean_x[n] / TRUNK) * TRUNK
-    for step in range(2000):
-        x = home + TRUNK * ((step + 1) // 2) * (1 if step % 2 else -1)
-        if abs(x) < HALF + TRUNK:
+    for k in cap_rows:
+        up = ROWS[k]["side"] == "up"
+        if first < k < last or (k == first and not up) or (k == last and up):
+            for item, x0, _ in ROWS[k]["placed"]:
+                if isinstance(item, Capacitor) and x0 - CAP_CLEAR < x < x0 + item.width + CAP_CLEAR:
+                    return True
+    return False
+
+
+# Put each trunk on the free column nearest its net's mean x, the shortest of those that pass
+# capacitor rows first; metal4 is free there except for other trunks, the capacitors and their top-plate leads
+TRUNK_X = {}
+taken = [(t[0], (k, k)) for k, row in enumerate(ROWS) for t in row["terminals"] if t[2:3] == ("m4",)]
+for n in sorted(trunk_nets, key=lambda n: (not crosses_caps(n), (span_rows[n][1] - span_rows[n][0]) * (1 if crosses_caps(n) else -1), n)):
+    first, last = span_rows[n]
+    home = round(mean_x[n], 1)
+    for step in range(40000):
+        x = round(home + 0.1 * ((step + 1) // 2) * (1 if step % 2 else -1), 1)
+        if over_caps(n, x):
             continue
         if all(abs(x - xo) >= TRUNK or ro[1] < first or ro[0] > last for xo, ro in taken):
             break
@@ -465,7 +532,8 @@ for n in sorted(set(trunk_nets) - set(spine_nets),
     taken.append((x, span_rows[n]))
 
 
-# Assign tracks in a channel, left edge first; nets whose spans do not meet share a track
+# Assign tracks in a channel, each net on the lowest track that is free over its span
+# Short nets go first, so that they lie next to their row and few stubs cross them.
 def assign_tracks(terminals):
     spans = {}
     for t in terminals:
@@ -478,18 +546,18 @@ def assign_tracks(terminals):
         lo, hi = spans[n]
         if hi - lo < 0.8:
             spans[n] = (lo - 0.4, hi + 0.4)
-    ends, track_of = [], {}
-    for n in sorted(spans, key=lambda n: spans[n][0]):
+    tracks, track_of = [], {}
+    for n in sorted(spans, key=lambda n: (spans[n][1] - spans[n][0], n)):
         lo, hi = spans[n]
-        for i, end in enumerate(ends):
-            if end + 1.0 <= lo:
-                ends[i] = hi
-                track_of[n] = i
+        for i, taken in enumerate(tracks):
+            if all(hi + 1.0 <= a or b + 1.0 <= lo for a, b in taken):
                 break
         else:
-            track_of[n] = len(ends)
-            ends.append(hi)
-    return spans, track_of, len(ends)
+            i = len(tracks)
+            tracks.append([])
+        tracks[i].append((lo, hi))
+        track_of[n] = i
+    return spans, track_of, len(tracks)
 
 
 # Stack rows and channels from the bottom and draw everything
