@@ -42,7 +42,7 @@ CAP_GAP = 2.6
 # Delay cell in row order: its capacitor sits beside its own pull-down, and the inverter's PMOS
 # comes before the charging PMOS so that c stays short in both rows
 def delay_cell(name):
-    return [name + "/XS", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
+    return [name + "/XR", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
 
 
 # Sampler switches from the spine outwards, under their capacitors
@@ -159,7 +159,7 @@ def kind_of(path):
 # Expand a name into its devices of a row's kind; an NMOS row also takes a capacitor by its name
 def expand(name, kind):
     if name in DEVICES:
-        return [name] if kind_of(name) in (kind, "cap" if kind == "n" else kind) else []
+        return [name] if kind_of(name) in ((kind, "cap", "res") if kind == "n" else (kind,)) else []
     return [p for p in DEVICES if p.startswith(name + "/") and kind_of(p) == kind]
 
 
@@ -347,6 +347,10 @@ def items_for(row, names, mirrored):
                 if kind_of(path) == "cap":
                     out.append(Capacitor(path, "up"))
                     out[-1].paths, out[-1].well = [path], "vss"
+                    continue
+                if kind_of(path) == "res":
+                    out.append(Resistor(path))
+                    out[-1].paths = [path]
                     continue
                 count, fw = fingers(d["w"], row["wmax"])
                 drain, gate, source, body = d["nets"]
