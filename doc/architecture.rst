@@ -76,7 +76,10 @@ Comparator and offset sources
 
 The comparator's input transistor M1 has its source on ``ac`` and its gate on one of two
 reference branches, selected by the gate state: the turn-on branch while the switch is off,
-the turn-off branch while it is on. Each branch is a wide, starved diode-connected transistor
+the turn-off branch while it is on. The NMOS comparator switches M1's gate between the two.
+The PMOS comparator has one input transistor on each branch's gate and switches their drains
+onto the output node, because its gate level, about 1 V below ``vout``, leaves a switch there
+nearly off at 2.1 V. Each branch is a wide, starved diode-connected transistor
 whose source sits on a poly resistor to the reference (``vss`` for the NMOS channel, ``vout``
 for the PMOS one), decoupled by 1 pF. An offset current into that resistor raises the branch's
 source and so moves the threshold by I*R: 100 kohm for turn-on, 50 kohm for turn-off. With no

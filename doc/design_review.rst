@@ -127,10 +127,12 @@ figure.
      - The comparators are one common-gate transistor against a fixed current, so the output
        node slews at a fixed rate whatever the overdrive.
      - Comparator bench added. Two push-pull comparators were tried and not taken (slower at tt,
-       46 % more controller current, wider offset spread); the PMOS comparator's 46 ns at
-       ss_cold comes from its reference select, which is the first thing to mend.
+       46 % more controller current, wider offset spread). The PMOS comparator's 46 ns at
+       ss_cold came from its reference select on M1's gate; it now selects in the drains of
+       one input device on each reference.
      - ``comp`` bench, rows ``comp_delay_n`` and ``comp_delay_p`` (at most 6 ns at 20 mV) and
-       ``comp_i_n``, ``comp_i_p``. Open: ``comp_delay_p`` at ss_cold.
+       ``comp_i_n``, ``comp_i_p``. ``comp_delay_p`` reads 3.98 ns at ss_cold (signoff sim,
+       schematic).
    * - L2
      - act, acq and ready float up to 50 to 73 % of vout while vout passes 1 V, before vok can
        exist.

@@ -57,6 +57,18 @@ Channels
   comparator also raised the controller current from 94.1 to 138.1 uA at tt, and its small pair
   raised the offset spread over two trim samples from 21.7 to 36.0 mV (NMOS). It was not taken;
   the select's drive at ss_cold is the cause to mend first.
+- **PMOS comparator's reference select nearly off at ss_cold.** A probe of the comparator bench
+  at ss_cold (schematic) showed M1's gate at 1.06 V, about 1 V below vdd, where the select's
+  NMOS and PMOS are each near threshold. The 120 mV input step lifted that gate by up to 60 mV,
+  and 100 ns later it still sat 11 mV high, so the delay read 48.8 ns. A native NMOS in the
+  select read 4.02 ns but is not a g5v0d10v5 device, and a select ten times wider read 4.65 ns.
+  The comparator now has one input device on each reference's gate, with a 1 um PMOS switch in
+  each drain, where the switch has most of the supply as drive. The references are then never
+  switched. The comparator bench reads 3.98 ns at ss_cold, 3.28 ns at tt and 3.25 ns at ff_hot
+  (signoff sim, schematic), against 2.68 ns at tt before, and the current fell slightly. In a
+  probe with the select flipping at 6.78 MHz and the input held, the selected gate sat at most
+  2.2 mV off its held value from 50 ns after each flip on, at all three corners, against up to
+  8.1 mV at ff_hot with the shared gate.
 - **Turn-off sample in the gate's feedthrough (open).** With the sample opening 0.4 ns after
   the gate's half swing, the typical whole-circuit run into 500 ohm still read toff_p 3.9 ns and
   toff_n 1.9 ns late. In that record MP's current passed zero 3 ns before its gate's half swing,
