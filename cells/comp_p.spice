@@ -3,9 +3,11 @@
 .subckt comp_p ac ref vdd vss nb sel selb ron roff cmp
 
 * input branch, referred to vout, one input device on each reference
+* 4.5 um puts the untrimmed thresholds within 10 mV of a lone 4 um device's, against the
+* select's drop in series.
 XN1 x nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XM1N dn vbn ac vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XM1F df vbf ac vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM1N dn vbn ac vdd sky130_fd_pr__pfet_g5v0d10v5 W=4.5 L=0.5 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XM1F df vbf ac vdd sky130_fd_pr__pfet_g5v0d10v5 W=4.5 L=0.5 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * turn-on reference, 0.5 uA, 100 kohm below ref
 XN2N vbn nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -20,9 +22,10 @@ XRF ref roff vss sky130_fd_pr__res_high_po w=0.35 l=54
 XCF vdd vbf sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 
 * reference select, off reference while the switch is on
-* Select in the drains, where a PMOS has most of the supply as drive. A select on a shared gate
-* sat 1 V below vdd, nearly off at 2.1 V, so the input step coupled into that gate. The 1 um
-* switches give the lowest delay of 0.5, 1 and 2 um; wider ones load x and narrower ones slow dn.
+* Select in the drains, where a PMOS has most of the supply as drive. On a shared gate, 1 V
+* below vdd, the select was nearly off at 2.1 V and the input step coupled into that gate.
+* The 1 um switches gave the lowest delay of 0.5, 1 and 2 um. Wider ones load x, narrower ones
+* slow dn.
 XSN x sel dn vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSF x selb df vdd sky130_fd_pr__pfet_g5v0d10v5 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 

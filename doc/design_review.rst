@@ -131,7 +131,7 @@ figure.
        ss_cold came from its reference select on M1's gate; it now selects in the drains of
        one input device on each reference.
      - ``comp`` bench, rows ``comp_delay_n`` and ``comp_delay_p`` (at most 6 ns at 20 mV) and
-       ``comp_i_n``, ``comp_i_p``. ``comp_delay_p`` reads 3.98 ns at ss_cold (signoff sim,
+       ``comp_i_n``, ``comp_i_p``. ``comp_delay_p`` reads 3.87 ns at ss_cold (signoff sim,
        schematic).
    * - L2
      - act, acq and ready float up to 50 to 73 % of vout while vout passes 1 V, before vok can

@@ -64,11 +64,12 @@ Channels
   select read 4.02 ns but is not a g5v0d10v5 device, and a select ten times wider read 4.65 ns.
   The comparator now has one input device on each reference's gate, with a 1 um PMOS switch in
   each drain, where the switch has most of the supply as drive. The references are then never
-  switched. The comparator bench reads 3.98 ns at ss_cold, 3.28 ns at tt and 3.25 ns at ff_hot
+  switched. The comparator bench reads 3.87 ns at ss_cold, 3.21 ns at tt and 3.24 ns at ff_hot
   (signoff sim, schematic), against 2.68 ns at tt before, and the current fell slightly. In a
   probe with the select flipping at 6.78 MHz and the input held, the selected gate sat at most
-  2.2 mV off its held value from 50 ns after each flip on, at all three corners, against up to
-  8.1 mV at ff_hot with the shared gate.
+  2.5 mV off its held value from 50 ns after each flip on, at all three corners, against up to
+  8.1 mV at ff_hot with the shared gate. In five trim samples at tt (trim bench, schematic) the
+  PMOS sources' 3-sigma use of their range was 0.46 to 0.55, against 0.56 to 0.68 before.
 - **Turn-off sample in the gate's feedthrough (open).** With the sample opening 0.4 ns after
   the gate's half swing, the typical whole-circuit run into 500 ohm still read toff_p 3.9 ns and
   toff_n 1.9 ns late. In that record MP's current passed zero 3 ns before its gate's half swing,
