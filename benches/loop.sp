@@ -10,7 +10,7 @@ cocdoubler delay-loop bench
 
 .include loop_tank.inc
 
-.param tacq=0.5u tkick=8.5u cycles=40
+.param tacq=0.5u tkick=10u cycles=40
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p
 .param ctune={1/(w0*w0*l2)} rp={30*w0*l2}
 .param tend={tkick+cycles/f0}

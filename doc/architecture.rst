@@ -89,7 +89,7 @@ and the turn-off range about -0.2 V to +0.2 V, at tt.
 
 Each offset source is a control transistor in series with a current-limiting mirror, so its
 current runs from zero to a fixed maximum (10 uA turn-on, 8 uA turn-off). The error amplifier
-integrates on 5 pF at the control transistor's gate. While ``acq`` is low, the gate is preset to
+integrates on 2 pF at the control transistor's gate. While ``acq`` is low, the gate is preset to
 a replica's gate voltage at 0.25 uA, the low end of the range: the latest turn-on and the
 earliest turn-off, both of which leave only body-diode conduction.
 
@@ -97,8 +97,20 @@ Sampling
 --------
 
 Both samples are differential: a 0.5 pF capacitor on ``ac`` and a matched one on the reference,
-each shared afterwards onto a 0.5 pF hold capacitor, so the hold moves halfway to each new
-sample. The capacitors sample against the reference and are shared with their bottom plates on
+each shared afterwards onto a 0.125 pF hold capacitor, so the hold moves about 0.7 of the way
+to each new sample.
+
+Each loop is an integrator behind the hold's own pole, so its characteristic equation is about
+(z - 1)(z - b) + a k = 0, where a is the share, b = 1 - a the hold's pole and k the loop gain
+a cycle. Once the pole pair is complex its magnitude is the square root of b + a k, so the
+share sets a floor under the loop pole that no lower gain removes, and a lower gain only
+slows the loop's large-signal response. The loop bench's fits bear this out (typical,
+schematic): with an even share the pole pairs of 2 pF and 5 pF integrators summed to 1.45 and
+1.31, giving a of 0.55 and 0.69 after the hold node's own capacitance, and the largest pole was
+0.865 and 0.789. With the 0.125 pF hold and 2 pF integrators it is 0.795 at typical, 0.873 at
+ss_cold and 0.757 at ff_hot (``signoff sim ... loop``, schematic), and the amplifiers keep the
+slew of 2 pF. The 5 pF integrators that first met the typical bar slewed too slowly to follow
+the load step at Ready (see the failures document). The capacitors sample against the reference and are shared with their bottom plates on
 ``vss``, so a PMOS-channel sample taken near ``vout`` reaches its amplifier near ``vss``.
 
 - The turn-on sample tracks ``ac`` while the switch is off and opens four gate delays after the
@@ -117,7 +129,9 @@ sample. The capacitors sample against the reference and are shared with their bo
 
 The pulse generator also makes a 10 ns minimum on-time and a 50 ns block after every turn-off,
 which masks the comparator so that the switch closes once a cycle. The masked output of the
-NMOS channel is the sequencer's clock.
+NMOS channel is the sequencer's clock. Its delays are poly-resistor RC cells on MIM
+capacitors of 130 to 400 fF, tripped at half the supply, so that each is about 0.7 RC at any
+supply and the drawn wiring on the capacitor node adds little to it.
 
 Sequence
 --------
@@ -170,13 +184,15 @@ Departures from the plan
 - The turn-on sample is timed from the comparator's command, inside the channel, not from a
   buffer stage of the driver, because the channel's ports do not reach the driver. The four gate
   delays are shorter than the driver's delay to threshold at every corner.
-- The thresholds come from two separate reference branches with the input transistor's gate
-  switched between them, rather than two currents into one reference input. Each branch keeps
+- The thresholds come from two separate reference branches, selected at the input
+  transistor's gate (NMOS) or by two input transistors' drains (PMOS), rather than two currents
+  into one reference input. Each branch keeps
   its own decoupled gate voltage, so a change of state needs no settling.
 - The offset sources are unipolar; the bipolar range in threshold comes from the reference
   branch's pedestal.
-- The channel is split into a sensing block and its two error amplifiers, so that the trim and
-  turn-on sample benches can hold the control voltages.
+- The benches that hold or probe a channel's control voltages (trim, turn-on sample, loop)
+  instantiate the channel whole and reach its nets by name. In the drawn NMOS channel those
+  nets are labelled in the top cell, so the same benches run on the extracted netlist.
 - The PMOS channel's samplers share against ``vss`` (flying capacitors), so both channels use
   one amplifier type, with a PMOS input pair.
 - The level shifters delay the reset release, because in co-simulation a flip-flop's
@@ -184,6 +200,29 @@ Departures from the plan
   with ``vl``.
 - The bias's reference is MOS-only (a PTAT voltage on a VGS), because the specification allows
   no bipolar device.
+
+Layout
+------
+
+The NMOS channel is drawn by ``layout/channel_n.py``, which reads every size from the
+schematic and paints Magic's layers in hand-listed rows: the pulse logic with its RC delay
+cells beside their own switches, the comparator references and the samplers under their
+capacitors, the S/H capacitors in one row, the loop amplifiers, and the two integrators. Each
+net has a metal3 track in the channel above its row, as long as its span, and a metal4 trunk
+where it joins rows. The S/H capacitors of each sampler sit in one row as CSB, CHB, CHA, CSA,
+so that both the sampling pair and the hold pair share one centre, and the two samplers mirror
+each other about the block's axis. Each amplifier's input pair is one interleaved ABBA strip in
+its own well. ``make layout`` draws it into ``build/layout``; the picture is
+``doc/channel_n_layout.png``.
+
+The trim bench of ``signoff/channel_n.toml`` simulates the netlist that signoff extracts from
+it with capacitance only. The whole-circuit and block benches of ``signoff/cocdoubler.toml``
+still run the channel's schematic: on the extracted channel the loop bench did not settle at
+typical, for a cause not yet found (``signoff/pending``). The extracted wiring on the nets
+that set the loop and pulse timing is, in fF: 18 to 24 on each delay cell's capacitor node
+(130 to 400 fF of its own), 28 to 34 on each hold node (125 fF of its own), 18 to 23 on each
+sampling capacitor's plates, 10 on the comparator's output (``signoff extract``, summed over
+every capacitor on the net).
 
 Benches and the receive link
 ----------------------------

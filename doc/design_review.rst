@@ -186,13 +186,34 @@ figure.
        samples lock at the empty end of the range) and ss_cold sample 23.
    * - L9
      - A drawn channel_n hides the sub-blocks that the trim and turn-on sample benches build.
-     - Not yet drawn.
-     - Open.
+     - The sensing block is folded into each channel, and every bench that forces or probes a
+       channel's nets (trim, turn-on sample, loop) instantiates the channel whole and reaches
+       ``ctlon``, ``ctloff``, the hold nodes, ``ron``, ``roff``, ``cmp``, ``soff`` and ``soffb``
+       by name. The drawn channel labels each of them in its top cell. The trim bench includes
+       only the schematics of the blocks that the sign-off netlist lacks.
+     - ``signoff/channel_n.toml`` (DRC, LVS, extraction, ``trim_n_off_steep`` on the extracted
+       channel, the planted fault ``layout_pair_drain``); ``tests/test_trim.py``. Open: the
+       whole-circuit benches still run the schematic, because the loop bench did not settle
+       on the extracted channel.
    * - L10
      - Run time: nine single-threaded doubler runs take CI to 75 to 86 minutes.
-     - Not yet changed. The longer searches and holds of this round took the local CI run to
-       115 minutes.
+     - Windows that open sooner with the 2 pF loops end their holds sooner, the trim bench of
+       the drawn channel's configuration locks only the steep edge that its rows read, and
+       ``set xtrtol=7`` was tried once more and refused (see the failures document).
      - CI wall time, measured once at the end of each change. Open.
+   * - L11
+     - Rows whose decks make their own supply had no reason, and loop_pole had a 'tool:' row.
+     - Each such row (active_length, acquire_length, passive_vout, on_sample_n, on_sample_p and
+       the start-up rows) says why vdd is not applied; the lock gives loop_pole its reason.
+     - ``signoff run`` accepts the rows; no 'tool:' row is left in ``signoff/pending``.
+   * - L12
+     - loop_pole_typ at 0.844, over the plan's 0.8 at typical: the PMOS loops ring as a pair
+       through the tank.
+     - The pole's floor is the hold's own pole. 5 pF integrators met 0.8 but slewed too slowly;
+       degenerated amplifiers lost DC gain. A 0.125 pF hold on 2 pF integrators brings the
+       share to about 0.7.
+     - ``loop`` bench, rows ``loop_pole`` and ``loop_pole_typ``: 0.795 at tt, 0.873 at ss_cold,
+       0.757 at ff_hot (schematic).
 
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.
 

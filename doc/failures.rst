@@ -88,15 +88,20 @@ Channels
   long, then found the NMOS sample positive at every step and gave no figure at tt. The search
   now runs for 75 cycles (on_sample_n -0.29 ns, on_sample_p 0.18 ns at tt). In the doubler
   the same slewing lasts into READY, and at typical into 500 ohm the 1.7 V window opened 16 us
-  after Ready. A faster turn-off amplifier at the same gain is still to be found.
-- **Load step into 200 ohm with 5 pF integrators (open).** In the local CI run of the 5 pF
+  after Ready. The 2 pF integrators that replaced them slew two and a half times faster; the
+  search keeps its 75 cycles.
+- **Load step into 200 ohm with 5 pF integrators.** In the local CI run of the 5 pF
   integrators, connecting 200 ohm at Ready pulled vout from 3.3 V to 1.7 to 1.9 V for about
   12 us at typical, because the loops, slewing at a fifth of their earlier rate, took some 80
   cycles to follow the load, and no 1.7 V window opened. At ff_hot vout settled at 2.33 V
-  with MP's turn-off loop stuck (44 of 142 cycles without forward current), and toff_p read
-  17 ns. The 5 pF integrators met the loop pole at tt (0.789) but cost the loops their
-  large-signal speed; the next step is 2 pF again with the small-signal gain lowered in the
-  amplifiers' input stage, so that the slew rate stays.
+  with MP's turn-off loop stuck (44 of 142 cycles without forward current), pce15 read 72.8 %
+  and toff_p 17 ns. Cause: the loop pole's floor is the hold's own pole (see the architecture
+  document), which 5 pF only hid by lowering the gain, at the cost of the slew. Fix: 2 pF
+  integrators again and a 0.125 pF hold, so that each sample moves the hold about 0.7 of the
+  way. Loop bench (schematic): 0.795 at tt, 0.873 at ss_cold, 0.757 at ff_hot. In the
+  whole-circuit runs of that design (``signoff sim ... doubler``, schematic) the 1.7 V window
+  into 200 ohm opened 6.1 us into its hold at typical, and at ff_hot into 500 ohm pce17 and
+  pce15 read 89.0 and 89.1 %.
 - **Offset current's headroom with 1 V of lead.** A single reference branch would have had to
   move its gate by up to 1 V at each change of state, through a starved diode; the branch is
   now split in two, one per state, each with its own decoupling capacitor.
@@ -333,6 +338,9 @@ Run time
   the link's feed-forward and 3 us start (the start-up overshoot below) shortened every run, and
   in the last local CI run all nine finished, the longest (ss_cold into 2 kohm, 80.1 us) in 68
   minutes, and the whole of CI in 86 minutes.
+- **xtrtol=7 once more.** With the link settling within a few microseconds and 2 pF loops, the
+  typical run into 500 ohm with ``set xtrtol=7`` (schematic) again found no 1.5 V window in 108
+  cycles (79 candidates refused for drift) and read toff_p 18.6 ns. The tolerance stays at 1.
 - **Device bypass moved the samples.** With ``.option bypass=1`` as well, the turn-on sample
   bench found the held sample of one sign over every step, and the controller current read
   135 uA instead of 97 uA. Bypass is off.
@@ -375,6 +383,23 @@ Layout
   input pair more than 15 um from an N-tap, and three 8 um NMOS mirrors more than 15 um from a
   P-tap (Magic's LU.3 and LU.2). Each run of devices on one body net now stands on a tap stripe
   that runs along its whole length.
+- **Pulse delays in the drawn wiring.** The first drawing put 58 to 83 fF of wiring on the
+  capacitor nodes of the pulse generator's delay cells, whose own capacitance was 10 to 60 fF.
+  On the extracted channel the 50 ns block after each turn-off lasted about 120 ns, longer than
+  the time to the next turn-on, so MN closed only every other cycle and the trim bench had no
+  lock (typical, seed 1). Cells eight times larger, still starved from the bias line, came out
+  at 66 ns in the schematic and 112 ns extracted: each switching edge kicked the starving gate
+  line through the larger devices, and a starved cell's current follows its gate
+  exponentially. A 1 pF capacitor on that line brought it to 95 ns only. Fix: RC cells, a poly
+  resistor discharging a 130 to 400 fF MIM capacitor that sits beside its own switch in the
+  pulse row; the block reads 55 ns in the schematic and 63 ns extracted, and MN closes every
+  cycle.
+- **Wiring on the sample and hold nodes.** The first drawing ran one track a net across the
+  whole block and joined rows through a central spine, which put 67 to 80 fF on each hold node
+  (0.125 pF of its own) and 98 fF on the comparator's output. The rows now keep each track to
+  its net's span, each trunk in the gap nearest its net, and the S/H capacitors in one row
+  above their switches: 28 to 34 fF on the hold nodes, 18 to 23 fF on the sampling plates and
+  10 fF on the comparator's output.
 - **Resistor heads' metal1.** Metal1 covered the reference resistors' head contacts by 0.03 um
   all round, where the kit wants 0.06 um on two adjacent edges (m1.5 in KLayout's deck, met1.5
   in Magic's). The metal now runs 0.06 um past the contacts along the head.
