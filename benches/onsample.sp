@@ -62,12 +62,14 @@ Cintp holdp 0 1p
 Rintp holdp repp 1e15
 
 * steps, three each side of the zero, swept from one end to the other after the zero itself
+* Each control is forced from ground, so that its amplifier's output current, which the forcing
+* source takes, does not charge the bench's integrator.
 Vstep step 0 pwl(0 0 {tlock} 0
 + {tlock+tstep} 0 {tlock+tstep+1n} -3 {tlock+2*tstep} -3 {tlock+2*tstep+1n} -2
 + {tlock+3*tstep} -2 {tlock+3*tstep+1n} -1 {tlock+4*tstep} -1 {tlock+4*tstep+1n} 1
 + {tlock+5*tstep} 1 {tlock+5*tstep+1n} 2 {tlock+6*tstep} 2 {tlock+6*tstep+1n} 3)
-Bstepn xcn.ctlon holdn v={dn}*v(step)
-Bstepp xcp.ctlon holdp v={-dp}*v(step)
+Bstepn xcn.ctlon 0 v=v(holdn)+{dn}*v(step)
+Bstepp xcp.ctlon 0 v=v(holdp)-{dp}*v(step)
 
 * receive tank, started at the settled falling zero of the state for vamp
 * Rlink is the transmitter's branch seen through the coupling at resonance, Rs/k^2 = 20/0.2^2.

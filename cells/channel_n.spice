@@ -9,7 +9,7 @@
 
 .subckt channel_n ac ref vdd vss ib en acq vg out
 
-* bias, 2 uA in; nb sets the loops' preset
+* bias, 2 uA in; nb starves the pulse delays
 XPB ib ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPN nb ib vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XNN nb nb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -41,7 +41,7 @@ XOF5 soffb soff vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 p
 XOF6 soffb soff vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pulses
-XP cmp gs en out sel selb son sonb shon shonb soffb shoff shoffb vdd vss pulse
+XP cmp gs en nb out sel selb son sonb shon shonb soffb shoff shoffb vdd vss pulse
 
 * loop amplifiers
 XL han hbn haf hbf vdd vss ib nb acq ctlon ctloff loops_n

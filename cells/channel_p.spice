@@ -42,7 +42,7 @@ XOF5 soff soffb vss vss sky130_fd_pr__nfet_g5v0d10v5 W=6 L=0.5 ad=1.74 as=1.74 p
 XOF6 soff soffb vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pulses
-XP cmp gs en out sel selb son sonb shon shonb soffb shoff shoffb vdd vss pulse
+XP cmp gs en nb out sel selb son sonb shon shonb soffb shoff shoffb vdd vss pulse
 
 * loop amplifiers
 XL han hbn haf hbf vdd vss ib nb acq ctlon ctloff loops_p

@@ -129,9 +129,9 @@ the load step at Ready (see the failures document). The capacitors sample agains
 
 The pulse generator also makes a 10 ns minimum on-time and a 50 ns block after every turn-off,
 which masks the comparator so that the switch closes once a cycle. The masked output of the
-NMOS channel is the sequencer's clock. Its delays are poly-resistor RC cells on MIM
-capacitors of 130 to 400 fF, tripped at half the supply, so that each is about 0.7 RC at any
-supply and the drawn wiring on the capacitor node adds little to it.
+NMOS channel is the sequencer's clock. Its delays are pull-downs starved from the
+bias line ``nb`` onto small MIM capacitors (5 to 55 fF). On the drawn channel the wiring on
+those nodes is a large share of each delay (see the failures document).
 
 Sequence
 --------
@@ -205,8 +205,8 @@ Layout
 ------
 
 The NMOS channel is drawn by ``layout/channel_n.py``, which reads every size from the
-schematic and paints Magic's layers in hand-listed rows: the pulse logic with its RC delay
-cells beside their own switches, the comparator references and the samplers under their
+schematic and paints Magic's layers in hand-listed rows: the pulse logic with each delay
+cell's capacitor beside its own pull-down, the comparator references and the samplers under their
 capacitors, the S/H capacitors in one row, the loop amplifiers, and the two integrators. Each
 net has a metal3 track in the channel above its row, as long as its span, and a metal4 trunk
 where it joins rows. The S/H capacitors of each sampler sit in one row as CSB, CHB, CHA, CSA,
@@ -219,9 +219,9 @@ The trim bench of ``signoff/channel_n.toml`` simulates the netlist that signoff 
 it with capacitance only. The whole-circuit and block benches of ``signoff/cocdoubler.toml``
 still run the channel's schematic: on the extracted channel the loop bench did not settle at
 typical, for a cause not yet found (``signoff/pending``). The extracted wiring on the nets
-that set the loop and pulse timing is, in fF: 18 to 24 on each delay cell's capacitor node
-(130 to 400 fF of its own), 28 to 34 on each hold node (125 fF of its own), 18 to 23 on each
-sampling capacitor's plates, 10 on the comparator's output (``signoff extract``, summed over
+that set the loop and pulse timing is, in fF: 10 to 12 on each delay cell's capacitor node
+(5 to 55 fF of its own), 28 to 34 on each hold node (125 fF of its own), 18 to 23 on each
+sampling capacitor's plates, 8 on the comparator's output (``signoff extract``, summed over
 every capacitor on the net).
 
 Benches and the receive link

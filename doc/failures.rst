@@ -269,6 +269,15 @@ Delay-loop benches
 - **PMOS loops ringing together.** The PMOS turn-on and turn-off loops rang as a coupled pair
   through the tank at 0.885 a cycle. The PMOS amplifiers now run on half and a quarter of the
   NMOS channel's tail current (0.846 at tt).
+- **Forced control fed the bench's integrator.** Once the turn-on sample bench instantiated
+  each channel whole, its forcing source sat between the control node and the bench's own
+  integrator node. The channel's amplifier then drove its output current through that source
+  into the integrator, which drifted, and MN's held sample kept one sign over every step
+  (typical, schematic). The control is now forced from ground at the integrator's voltage plus
+  the step.
+- **PMOS loops still creeping at the kick.** With the 0.25 uA PMOS turn-off amplifier on 2 pF,
+  the PMOS turn-off sample still moved 8 mV in the 8 cycles before the kick at 8.5 us (typical,
+  schematic), so the bench refused to fit. The kick now comes at 10 us.
 
 Trim bench
 ----------
@@ -390,10 +399,13 @@ Layout
   lock (typical, seed 1). Cells eight times larger, still starved from the bias line, came out
   at 66 ns in the schematic and 112 ns extracted: each switching edge kicked the starving gate
   line through the larger devices, and a starved cell's current follows its gate
-  exponentially. A 1 pF capacitor on that line brought it to 95 ns only. Fix: RC cells, a poly
-  resistor discharging a 130 to 400 fF MIM capacitor that sits beside its own switch in the
-  pulse row; the block reads 55 ns in the schematic and 63 ns extracted, and MN closes every
-  cycle.
+  exponentially. A 1 pF capacitor on that line brought it to 95 ns only. RC cells (a poly
+  resistor discharging a 130 to 400 fF MIM capacitor beside its own switch) read 55 ns in the
+  schematic and 63 ns extracted, and MN closed every cycle, but in the schematic they made the
+  comparators fire twice a cycle at ff_hot (turn-on sample bench) and with ss devices and low
+  resistors and capacitors (loop bench, crossings), where the old cells did not. They were not
+  kept. The starved cells are back at their first sizes, each capacitor beside its pull-down,
+  with 10 to 12 fF of wiring on each capacitor node; the delays on the drawn channel are open.
 - **Wiring on the sample and hold nodes.** The first drawing ran one track a net across the
   whole block and joined rows through a central spine, which put 67 to 80 fF on each hold node
   (0.125 pF of its own) and 98 fF on the comparator's output. The rows now keep each track to

@@ -42,7 +42,7 @@ CAP_GAP = 2.6
 # Delay cell in row order: its capacitor sits beside its own pull-down, and the inverter's PMOS
 # comes before the charging PMOS so that c stays short in both rows
 def delay_cell(name):
-    return [name + "/XR", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
+    return [name + "/XS", name + "/XN", name + "/XC", name + "/XI", name + "/XP"]
 
 
 # Sampler switches from the spine outwards, under their capacitors
@@ -311,10 +311,15 @@ class Capacitor:
         cx = x0 + PLATE
         s.add("m3", x0, y0, x0 + self.width, y0 + self.height)
         s.add("mimcap", cx, cy, cx + self.w, cy + self.l)
+        # Size the top-plate contact to a small capacitor, which it must not outgrow
+        half = min(0.8, self.w / 2 - 0.2, self.l / 2 - 0.2)
         xt = cx + self.w / 2
-        yt = cy + 1.0 if down else cy + self.l - 1.0
-        s.add("m4", xt - 1.0, yt - 1.0, xt + 1.0, yt + 1.0)
-        s.add("mimcc", xt - 0.8, yt - 0.8, xt + 0.8, yt + 0.8)
+        if self.l < 2 * (half + 0.2) + 0.4:
+            yt = cy + self.l / 2
+        else:
+            yt = cy + half + 0.2 if down else cy + self.l - half - 0.2
+        s.add("m4", xt - half - 0.2, yt - half - 0.2, xt + half + 0.2, yt + half + 0.2)
+        s.add("mimcc", xt - half, yt - half, xt + half, yt + half)
         yv = y0 + PLATE_TAB / 2 if down else y0 + self.height - PLATE_TAB / 2
         xb = x0 + 0.6
         s.add("m3c", xb - 0.14, yv - 0.14, xb + 0.14, yv + 0.14)

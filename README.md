@@ -30,8 +30,8 @@ cycle of `ac` and both gates) in `build/doubler_tt.png`. `make check` is what CI
 (`.ci/run` installs what it needs first).
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
-Verilog, Python 3 with NumPy (and Matplotlib for the plot), the SKY130 PDK under `$PDK_ROOT`,
-and **signoff**, the sign-off command that judges every row of the specification. Only a run
+Verilog, Python 3 with NumPy (and Matplotlib for the plot), Magic, Netgen and KLayout for the
+drawn channel, the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the sign-off command that judges every row of the specification. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed, with its reason, in `signoff/pending`.
 
@@ -75,6 +75,7 @@ and the sequencer's bench are in the spec table that `make check` writes
 | `rtl/` | the sequencer in SystemVerilog and its build rule |
 | `benches/` | ngspice decks, one a bench, and the receive link |
 | `cocdoubler/` | measurement and bench scripts (Python) |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `layout/` | the script that draws the NMOS channel (`make layout`, into `build/layout`) |
+| `signoff/` | the configurations (`cocdoubler.toml` for the whole design, `channel_n.toml` for the drawn channel), the locked limits and the pending list |
 | `tests/` | the project's own tests, with their cases and planted faults |
-| `doc/` | architecture, design review, design failures |
+| `doc/` | architecture, design review, design failures, the crossings run outside CI, the layout's picture |
