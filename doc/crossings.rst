@@ -84,3 +84,12 @@ Results
      - Delay at 20 mV at most 2.50 ns (NMOS) and 3.53 ns (PMOS), current at most 36.4 uA
        (NMOS) and 33.3 uA (PMOS).
      - None.
+   * - loop
+     - Run first with RC delay cells in the pulse generator: with ss devices and low res and
+       cap, and fast and hot at the lowest supply, the comparators fired twice a cycle, the
+       tank rose to 1.74 to 1.80 V and no pole was fitted; slow and cold at the highest supply
+       left the PMOS turn-off loop moving 3.8 mV after its kick; with ff devices and high res
+       and cap the pole read 0.838. Those cells were removed. With the restored starved cells
+       (the same bench at ss_rc_low only) the pole read 0.800.
+     - The RC cells were not kept (see the failures document). The other three crossings are
+       listed as ``crossing_loop`` until they are rerun.
