@@ -213,7 +213,8 @@ figure.
        degenerated amplifiers lost DC gain. A 0.125 pF hold on 2 pF integrators brings the
        share to about 0.7.
      - ``loop`` bench, rows ``loop_pole`` and ``loop_pole_typ``: 0.795 at tt, 0.873 at ss_cold,
-       0.757 at ff_hot (schematic).
+       0.757 at ff_hot (schematic); 0.823 at tt with the PMOS comparator's drain select of L1.
+       Open: loop_pole_typ, with three attempts recorded in the failures document.
 
 A reading of the first whole-circuit runs found the case below; its fix is in the bench.
 

@@ -42,7 +42,11 @@ Channels
   at tt. Degenerating the turn-off amplifiers' pairs (twice lower gm) gave 0.851 but doubled
   the PMOS held difference at lock, to -5.9 mV, because the DC gain fell with the gm. The
   integrating capacitors went from 2 pF to 3.5 pF (0.838), then to 5 pF for all four loops:
-  0.789 at tt and 0.816 at ss_cold (loop bench, schematic), with the DC gain unchanged.
+  0.789 at tt and 0.816 at ss_cold (loop bench, schematic), with the DC gain unchanged, but
+  they slewed too slowly for the load step (below). Third attempt: 2 pF again with a 0.125 pF
+  hold, which moves the hold's own pole from about 0.45 to 0.3: 0.795 at tt, 0.873 at ss_cold,
+  0.757 at ff_hot, and 0.823 at tt once the PMOS comparator selected its reference in the
+  drains. Open in the design (loop_pole_typ).
 - **Comparator delay at ss_cold, and a push-pull comparator not yet adopted.** The comparator
   bench (20 mV overdrive, schematic) gave the fixed-current comparators 2.4 ns (NMOS) and 2.7 ns
   (PMOS) at tt but 46.4 ns for the PMOS one at ss_cold. There the input transistor's gate sits
