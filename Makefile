@@ -43,11 +43,21 @@ test: setup seq
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Run the tests, draw the NMOS channel, and run the sign-off on every configuration
-# The drawn channel's configuration runs first; both verdicts are printed, and make fails
-# if either run does.
-CONFIGS := signoff/channel_n.toml $(CONFIG)
+# Both runs go side by side, so that each fills the cores that the other's last jobs leave
+# idle. The whole design's report streams as it runs, the drawn channel's follows it, and the
+# whole design's verdict is repeated as the last line. make fails if either run does.
+CHANNEL_CONFIG := signoff/channel_n.toml
+check: SHELL := /bin/bash
+check: .SHELLFLAGS := -o pipefail -c
 check: test layout
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run -j $(JOBS) $$config || status=1; done; exit $$status
+	@mkdir -p build
+	@status=0; \
+	$(SIGNOFF) run -j $(JOBS) $(CHANNEL_CONFIG) > build/channel_n.signoff.log 2>&1 & channel=$$!; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/cocdoubler.signoff.log || status=1; \
+	wait $$channel || status=1; \
+	cat build/channel_n.signoff.log; \
+	tail -n 1 build/cocdoubler.signoff.log; \
+	exit $$status
 
 clean:
 	rm -rf build
