@@ -12,7 +12,7 @@ JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 include rtl/seq.mk
 
-.PHONY: all setup doubler plot test check clean layout layout_picture
+.PHONY: all setup doubler plot test check check-channel clean layout layout_picture
 
 all: doubler plot
 
@@ -43,21 +43,21 @@ test: setup seq
 	$(PYTHON) -m unittest discover -s tests -v
 
 # Run the tests, draw the NMOS channel, and run the sign-off on every configuration
-# Both runs go side by side, so that each fills the cores that the other's last jobs leave
-# idle. The whole design's report streams as it runs, the drawn channel's follows it, and the
-# whole design's verdict is repeated as the last line. make fails if either run does.
+# In CI the drawn channel's configuration runs its drawn checks, its lock and its planted
+# fault; its trim row, 90 more trim samples, would take CI past its time limit, and runs in
+# check-channel (listed in signoff/pending). The whole design's run comes last, so its verdict
+# is CI's last line; make fails if either run does.
 CHANNEL_CONFIG := signoff/channel_n.toml
-check: SHELL := /bin/bash
-check: .SHELLFLAGS := -o pipefail -c
+CHANNEL_CHECKS := lock,drc,lvs,pex,faults
 check: test layout
-	@mkdir -p build
-	@status=0; \
-	$(SIGNOFF) run -j $(JOBS) $(CHANNEL_CONFIG) > build/channel_n.signoff.log 2>&1 & channel=$$!; \
-	$(SIGNOFF) run -j $(JOBS) $(CONFIG) 2>&1 | tee build/cocdoubler.signoff.log || status=1; \
-	wait $$channel || status=1; \
-	cat build/channel_n.signoff.log; \
-	tail -n 1 build/cocdoubler.signoff.log; \
+	status=0; \
+	$(SIGNOFF) run -j $(JOBS) --only $(CHANNEL_CHECKS) $(CHANNEL_CONFIG) || status=1; \
+	$(SIGNOFF) run -j $(JOBS) $(CONFIG) || status=1; \
 	exit $$status
+
+# Run the drawn channel's configuration whole, with its trim row on the extracted channel
+check-channel: seq layout
+	$(SIGNOFF) run -j $(JOBS) $(CHANNEL_CONFIG)
 
 clean:
 	rm -rf build

@@ -199,7 +199,11 @@ figure.
      - Run time: nine single-threaded doubler runs take CI to 75 to 86 minutes.
      - Windows that open sooner with the 2 pF loops end their holds sooner, the trim bench of
        the drawn channel's configuration locks only the steep edge that its rows read, and
-       ``set xtrtol=7`` was tried once more and refused (see the failures document).
+       ``set xtrtol=7`` was tried once more and refused (see the failures document). The drawn
+       channel's configuration took 27 minutes of 8 cores whole (90 trim samples, 172 minutes
+       of CPU) in a local CI run, and with it side by side the whole of CI passed two hours.
+       CI therefore runs that configuration's drawn checks, lock and fault only, and
+       ``make check-channel`` runs it whole.
      - CI wall time, measured once at the end of each change. Open.
    * - L11
      - Rows whose decks make their own supply had no reason, and loop_pole had a 'tool:' row.

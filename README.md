@@ -25,6 +25,10 @@ make          # builds the sequencer and runs the typical whole-circuit bench, t
 make check    # the project's tests, then signoff run on every configuration
 ```
 
+`make check` runs the drawn channel's configuration (`signoff/channel_n.toml`) for its drawn
+checks, lock and planted fault only, because its trim row's 90 samples would take CI past its
+time limit; `make check-channel` runs it whole. This is listed in `signoff/pending`.
+
 `make` leaves the run in `build/doubler_tt` and its plot (vout, the set point, ready, and one
 cycle of `ac` and both gates) in `build/doubler_tt.png`. `make check` is what CI runs
 (`.ci/run` installs what it needs first).
