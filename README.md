@@ -41,35 +41,37 @@ failed is listed, with its reason, in `signoff/pending`.
 
 ## Results
 
-Figures from the schematic; no block is drawn yet. Each figure comes from the last local run of
-`.ci/run` on a clean clone with an empty HOME (`signoff run`'s spec table, schematic), on the
-channels with the gate-timed turn-off sample and 5 pF loop integrators. That run ended
-SIGNOFF FAIL in 115 minutes on this project's 8-core machine, because pce15 and pce17 missed at
-ff_hot and ss_cold and were not yet listed; they are now. Every miss is listed, with its best
-figure, in `signoff/pending`.
+The figures below are from the schematic, in a local run of `.ci/run` on a clean clone with an
+empty HOME, on the design as it now stands (2 pF loop integrators with a 0.125 pF hold, the
+PMOS comparator selecting its reference in the drains, the starved delay cells). That run put
+the drawn channel's whole configuration beside the whole design's, which took it past two
+hours; CI now runs the drawn channel's drawn checks only (see above). The rows that had not
+finished when this was written are marked so, and every figure is in the spec table that
+`make check` writes (`build/signoff/cocdoubler/spec/table.md`). Every miss is listed, with its
+best figure, in `signoff/pending`.
 
 | Row | Limit | tt | ff_hot | ss_cold |
 |---|---|---|---|---|
-| doubling_typ, doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | 2.874 V | 2.192 V | 2.889 V |
-| pce17 into 500 ohm | at least 80 % | 90.0 % | 67.7 % (open) | no 1.7 V window (open) |
-| pce15 into 500 ohm | at least 80 % | 90.5 % | 72.8 % (open) | 91.5 % |
-| vcr at 1.5 V into 2 kohm | at least 1.75 | 1.944 | 1.950 | 1.966 |
-| ready, every load | at most 30 us | 22.8 us | 20.5 us | 26.8 us |
-| toff_n at 200, 500, 2000 ohm | at most 3 ns | no lock, 1.60, 7.03 ns (open) | 7.25, 10.21, 1.13 ns (open) | no lock, 4.03, 9.81 ns (open) |
-| toff_p at 200, 500, 2000 ohm | at most 3 ns | no lock, 4.21, 4.75 ns (open) | 17.04, 16.65, 4.15 ns (open) | no lock, 3.38, 3.10 ns (open) |
-| ACTIVE and ACQUIRE, every load | 16 and 64 cycles, each within 0.5 | 16.0, 64.0 | 16.0, 64.0 | 16.0, 64.0 |
-| loop_pole (loop_pole_typ at tt) | at most 0.9 (0.8) | 0.789 | 0.885 | 0.816 |
-| comp_delay_n, comp_delay_p at 20 mV | at most 6 ns | 2.42, 2.68 ns | 2.66, 2.51 ns | 3.68, 48.8 ns (open) |
+| pce17 into 500 ohm | at least 80 % | not finished | 89.0 % | not finished |
+| pce15 into 500 ohm | at least 80 % | not finished | 89.1 % | not finished |
+| doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | not finished | 2.849 V | not finished |
+| ready, 200 ohm | at most 30 us | 22.8 us | 20.5 us | 26.8 us |
+| toff_n at 200 ohm | at most 3 ns | 1.37 ns | 0.61 ns | no settled window (open) |
+| toff_n at 500 ohm | at most 3 ns | not finished | 1.02 ns | not finished |
+| toff_p at 200 ohm | at most 3 ns | 2.42 ns | 2.23 ns | no settled window (open) |
+| toff_p at 500 ohm | at most 3 ns | not finished | 3.76 ns (open) | not finished |
 
-The 5 pF integrators brought the loop pole under 0.8 at tt but slowed the loops' slewing five
-times. After the load step at Ready they then follow 200 ohm only after some 80 cycles, vout
-falls to about 1.8 V meanwhile, and at ff_hot MP's turn-off loop stays out of lock, which costs
-PCE there. This is the first item to mend (see `doc/failures.rst`). The turn-off error is also
-still set by the gate's feedthrough into `ac` at the sample instant.
+Block benches of the same design (`signoff sim`, schematic):
 
-The rows of the support blocks (bias, start-up, logic rail, shifters, drivers, comparators)
-and the sequencer's bench are in the spec table that `make check` writes
-(`build/signoff/cocdoubler/spec/table.md`).
+| Row | Limit | tt | ff_hot | ss_cold |
+|---|---|---|---|---|
+| comp_delay_n, comp_delay_p at 20 mV | at most 6 ns | 2.42, 3.21 ns | 2.66, 3.24 ns | 3.68, 3.87 ns |
+| loop_pole (loop_pole_typ at tt) | at most 0.9 (0.8) | 0.823 (open) | not rerun | not rerun |
+
+The drawn NMOS channel passes DRC (the kit's KLayout deck and Magic), LVS and extraction, and
+LVS catches its planted fault. On the extracted channel the trim row gave no value in 46 of 90
+samples (`make check-channel`), because the pulse delays carry their drawn wiring; the
+whole-circuit benches therefore still run the channel's schematic.
 
 ## Layout of the repository
 
