@@ -201,7 +201,8 @@ figure.
        the drawn channel's configuration locks only the steep edge that its rows read, and
        ``set xtrtol=7`` was tried once more and refused (see the failures document). The drawn
        channel's configuration took 27 minutes of 8 cores whole (90 trim samples, 172 minutes
-       of CPU) in a local CI run, and with it side by side the whole of CI passed two hours.
+       of CPU) in a local CI run, and side by side with the whole design's run it left five
+       whole-circuit runs past their 90-minute limit.
        CI therefore runs that configuration's drawn checks, lock and fault only, and
        ``make check-channel`` runs it whole.
      - CI wall time, measured once at the end of each change. Open.

@@ -351,6 +351,12 @@ Run time
   the link's feed-forward and 3 us start (the start-up overshoot below) shortened every run, and
   in the last local CI run all nine finished, the longest (ss_cold into 2 kohm, 80.1 us) in 68
   minutes, and the whole of CI in 86 minutes.
+- **Two configurations side by side.** Running the drawn channel's configuration (90 trim
+  samples) beside the whole design's on 8 cores gave each whole-circuit run about half a core
+  while the trim samples lasted, and five of the nine went past the doubler bench's 90-minute
+  limit and were stopped (local CI run, schematic). The drawn channel's configuration alone
+  had taken 27 minutes of the 8 cores in the run before. CI now runs that configuration's drawn
+  checks, lock and fault only; ``make check-channel`` runs it whole.
 - **xtrtol=7 once more.** With the link settling within a few microseconds and 2 pF loops, the
   typical run into 500 ohm with ``set xtrtol=7`` (schematic) again found no 1.5 V window in 108
   cycles (79 candidates refused for drift) and read toff_p 18.6 ns. The tolerance stays at 1.

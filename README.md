@@ -44,22 +44,23 @@ failed is listed, with its reason, in `signoff/pending`.
 The figures below are from the schematic, in a local run of `.ci/run` on a clean clone with an
 empty HOME, on the design as it now stands (2 pF loop integrators with a 0.125 pF hold, the
 PMOS comparator selecting its reference in the drains, the starved delay cells). That run put
-the drawn channel's whole configuration beside the whole design's, which took it past two
-hours; CI now runs the drawn channel's drawn checks only (see above). The rows that had not
-finished when this was written are marked so, and every figure is in the spec table that
+the drawn channel's whole configuration beside the whole design's on the same cores, so the
+whole-circuit runs at typical and ss_cold into 500 ohm and every run into 2 kohm went past the
+doubler bench's 90-minute limit and were stopped; they are marked so below. CI now runs the
+drawn channel's drawn checks only (see above), and every figure is in the spec table that
 `make check` writes (`build/signoff/cocdoubler/spec/table.md`). Every miss is listed, with its
 best figure, in `signoff/pending`.
 
 | Row | Limit | tt | ff_hot | ss_cold |
 |---|---|---|---|---|
-| pce17 into 500 ohm | at least 80 % | not finished | 89.0 % | not finished |
-| pce15 into 500 ohm | at least 80 % | not finished | 89.1 % | not finished |
-| doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | not finished | 2.849 V | not finished |
+| pce17 into 500 ohm | at least 80 % | stopped at 90 min | 89.0 % | stopped at 90 min |
+| pce15 into 500 ohm | at least 80 % | stopped at 90 min | 89.1 % | stopped at 90 min |
+| doubling: vout at 1.5 V into 500 ohm | at least 2.1 V | stopped at 90 min | 2.849 V | stopped at 90 min |
 | ready, 200 ohm | at most 30 us | 22.8 us | 20.5 us | 26.8 us |
 | toff_n at 200 ohm | at most 3 ns | 1.37 ns | 0.61 ns | no settled window (open) |
-| toff_n at 500 ohm | at most 3 ns | not finished | 1.02 ns | not finished |
+| toff_n at 500 ohm | at most 3 ns | stopped at 90 min | 1.02 ns | stopped at 90 min |
 | toff_p at 200 ohm | at most 3 ns | 2.42 ns | 2.23 ns | no settled window (open) |
-| toff_p at 500 ohm | at most 3 ns | not finished | 3.76 ns (open) | not finished |
+| toff_p at 500 ohm | at most 3 ns | stopped at 90 min | 3.76 ns (open) | stopped at 90 min |
 
 Block benches of the same design (`signoff sim`, schematic):
 
