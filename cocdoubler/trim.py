@@ -441,7 +441,7 @@ def main(arguments):
                        settings["SIGNOFF_SEED"], control)
         return simulate(deck, folder, outputs)
 
-    # Lock at both edges, then find the comparator trips
+    # Lock at each edge asked for, then find the comparator trips
     control = []
     outputs = []
     for edge, case in edges.items():

@@ -159,7 +159,7 @@ def kind_of(path):
 # Expand a name into its devices of a row's kind; an NMOS row also takes a capacitor by its name
 def expand(name, kind):
     if name in DEVICES:
-        return [name] if kind_of(name) in ((kind, "cap", "res") if kind == "n" else (kind,)) else []
+        return [name] if kind_of(name) in (kind, "cap" if kind == "n" else kind) else []
     return [p for p in DEVICES if p.startswith(name + "/") and kind_of(p) == kind]
 
 
@@ -352,10 +352,6 @@ def items_for(row, names, mirrored):
                 if kind_of(path) == "cap":
                     out.append(Capacitor(path, "up"))
                     out[-1].paths, out[-1].well = [path], "vss"
-                    continue
-                if kind_of(path) == "res":
-                    out.append(Resistor(path))
-                    out[-1].paths = [path]
                     continue
                 count, fw = fingers(d["w"], row["wmax"])
                 drain, gate, source, body = d["nets"]
