@@ -3,9 +3,9 @@ cocdoubler turn-on sample bench
 * Both channels are whole, with each turn-on control forced by the bench over its amplifier's
 * output, so that the bench can place each turn-on early or late and read the held turn-on
 * sample. A bench integrator first finds where the held sample is zero, then it is frozen and
-* ctlon is stepped around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops stay closed on their
-* own amplifiers. The receive tank is driven from its settled state at {vamp}, and vout is held
-* where the doubler puts it into {rl}.
+* ctlon is stepped around that point by dn (NMOS) and dp (PMOS) a level. The turn-off loops
+* stay closed on their own amplifiers. The receive tank is driven from its settled state at
+* {vamp}, and vout is held where the doubler puts it into {rl}.
 * KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
 * in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
 .option klu
