@@ -422,6 +422,10 @@ Layout
   its net's span, each trunk in the gap nearest its net, and the S/H capacitors in one row
   above their switches: 28 to 34 fF on the hold nodes, 18 to 23 fF on the sampling plates and
   10 fF on the comparator's output.
+- **Top-plate contact larger than a small capacitor.** With the 1.5 um delay capacitors back,
+  the script's fixed 1.6 um top-plate contact outgrew the plate: Magic grew the MIM to 2.88 um2
+  (2.25 in the schematic), LVS refused the size and both DRC decks the enclosures. The contact
+  is now sized to the capacitor, 0.2 um inside its plate.
 - **Resistor heads' metal1.** Metal1 covered the reference resistors' head contacts by 0.03 um
   all round, where the kit wants 0.06 um on two adjacent edges (m1.5 in KLayout's deck, met1.5
   in Magic's). The metal now runs 0.06 um past the contacts along the head.
