@@ -14,7 +14,9 @@ cocdoubler turn-on sample bench
 
 * The search runs for 75 cycles, longer than ACQUIRE: the PMOS turn-off amplifier slews from its
 * preset on 0.25 uA, and until it has arrived MP opens early and the tank is not the locked one.
-.param tacq=0.5u tfind=0.5u tlock=12u tstep={12/6.78e6}
+* Each step lasts 16 cycles: at ss_cold, MP's held sample was still moving 7.9 mV at the end of
+* a 12-cycle step, where the settle band allows 7.3 mV.
+.param tacq=0.5u tfind=0.5u tlock=12u tstep={16/6.78e6}
 .param dn=95m dp=55m gint=2u
 .param ion=8u
 .param f0=6.78e6 w0={2*3.14159265*f0} l2=1u cpin=4p

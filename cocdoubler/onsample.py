@@ -119,21 +119,34 @@ def measure_record(signals):
         swing = cycle_amplitudes(t, signals["tank"], first, last - first)
         note(f"tank amplitude {swing.min():.3f} to {swing.max():.3f} V over the steps")
 
+    # Measure each side on its own, so that one side's unsettled step leaves the other's figures
     figures = {}
     for side in SIDES:
-        points = step_points(t, signals, side, windows)
-        for level, error, held, slope in points:
-            note(f"M{side.upper()} step {level:+.0f}: turn-on {error * 1e9:+.3f} ns, "
-                 f"held sample {held * 1e3:+.2f} mV, slope {slope * 1e-6:.0f} mV/ns")
-        crossings = zero_crossings(points)
-        if not crossings:
-            raise OnSampleError(f"M{side.upper()}: held sample keeps one sign over the steps")
-        if len(crossings) > 1:
-            note(f"M{side.upper()}: held sample changes sign {len(crossings)} times, the worst is kept")
-        errors = [point[1] for point in points]
-        figures[f"on_zero_{side}_ns"] = max(crossings, key=abs) * 1e9
-        figures[f"on_early_{side}_ns"] = max(errors) * 1e9
-        figures[f"on_late_{side}_ns"] = min(errors) * 1e9
+        try:
+            figures.update(side_figures(t, signals, side, windows))
+        except OnSampleError as error:
+            note(f"M{side.upper()} not measured: {error}")
+    if not figures:
+        raise OnSampleError("neither side gave a figure")
+    return figures
+
+
+def side_figures(t, signals, side, windows):
+    """Turn-on error at the held sample's zero, and at the steps' ends, of one side."""
+    figures = {}
+    points = step_points(t, signals, side, windows)
+    for level, error, held, slope in points:
+        note(f"M{side.upper()} step {level:+.0f}: turn-on {error * 1e9:+.3f} ns, "
+             f"held sample {held * 1e3:+.2f} mV, slope {slope * 1e-6:.0f} mV/ns")
+    crossings = zero_crossings(points)
+    if not crossings:
+        raise OnSampleError(f"M{side.upper()}: held sample keeps one sign over the steps")
+    if len(crossings) > 1:
+        note(f"M{side.upper()}: held sample changes sign {len(crossings)} times, the worst is kept")
+    errors = [point[1] for point in points]
+    figures[f"on_zero_{side}_ns"] = max(crossings, key=abs) * 1e9
+    figures[f"on_early_{side}_ns"] = max(errors) * 1e9
+    figures[f"on_late_{side}_ns"] = min(errors) * 1e9
     return figures
 
 

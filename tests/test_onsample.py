@@ -158,10 +158,18 @@ class OnSample(unittest.TestCase):
 
     def test_one_sign_fails(self):
         print("onsample: a sample taken 5 ns ahead never changes sign")
-        code, figures, log = self.measure(lead_n=5e-9)
+        code, figures, log = self.measure(lead_n=5e-9, lead_p=5e-9)
         self.assertNotEqual(code, 0)
         self.assertEqual(figures, {})
         self.assertIn("keeps one sign", log)
+
+    def test_one_side_fails_alone(self):
+        print("onsample: NMOS never changes sign, PMOS still gives its figures")
+        code, figures, log = self.measure(lead_n=5e-9)
+        self.assertEqual(code, 0, log)
+        self.assertIn("MN not measured", log)
+        self.assertEqual(sorted(figures), ["on_early_p_ns", "on_late_p_ns", "on_zero_p_ns"])
+        self.assertAlmostEqual(figures["on_zero_p_ns"], -1.0, delta=0.05, msg=log)
 
     def test_slow_hold_fails(self):
         print("onsample: a hold that has not settled by the end of a step")
