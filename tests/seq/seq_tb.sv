@@ -91,6 +91,90 @@ module seq_tb;
         end
     end
 
+    // Count every unknown output after the first reset
+    // Checks sample once a cycle, so this catches an X or Z that lives only between them. Each
+    // output is tested alone because Icarus gives $isunknown of a concatenation as 1.
+    always @(act or acq or ready) begin
+        if (reset_seen && ($isunknown(act) || $isunknown(acq) || $isunknown(ready))) begin
+            unknown_outputs++;
+            $display("%0t ns: unknown output, act acq ready = %b", $realtime, {act, acq, ready});
+        end
+    end
+
+    // Scramble every register to X, then reset
+    task automatic reset_from_unknown(bit clock_running);
+        reset_seen = 1'b0;
+        force dut.sync = 'x;
+        force dut.count = 'x;
+        force dut.act = 1'bx;
+        force dut.acq = 1'bx;
+        force dut.ready = 1'bx;
+        #1;
+        release dut.sync;
+        release dut.count;
+        release dut.act;
+        release dut.acq;
+        release dut.ready;
+        reset_pulse(3, clock_running);
+        repeat (3 + 16 + 64 + 4) cycle();
+        if (ready !== 1'b1) begin
+            failures++;
+            $display("%0t ns: READY not reached after a reset from X", $realtime);
+        end
+    endtask
+
+    // Brown out from a given point of the sequence and check the restart
+    task automatic brown_out_from(string state, int target_edges, logic [2:0] state_outputs,
+                                  bit clock_running);
+        int active_cycles, acquire_cycles;
+
+        // Start from a clean reset
+        reset_pulse(1, 1'b0);
+        while (edges < target_edges) cycle();
+        if ({act, acq, ready} !== state_outputs) begin
+            failures++;
+            $display("%0t ns: %s not reached after %0d edges, act acq ready = %b",
+                     $realtime, state, edges, {act, acq, ready});
+        end
+
+        // Assert the reset and check that the outputs fall at once
+        #(HALF / 2);
+        rst_n = 1'b0;
+        reset_seen = 1'b1;
+        last_reset = $realtime;
+        edges = 0;
+        #1;
+        if ({act, acq, ready} !== 3'b000) begin
+            failures++;
+            $display("%0t ns: brown-out in %s left act acq ready = %b",
+                     $realtime, state, {act, acq, ready});
+        end
+        if (clock_running) begin
+            #(HALF / 2 - 1);
+            repeat (3) cycle();
+            #(HALF / 2);
+        end else begin
+            #(6 * HALF);
+        end
+        check({"held in reset after ", state});
+        rst_n = 1'b1;
+        #(HALF / 2);
+
+        // Restart and count the lengths of ACTIVE and ACQUIRE
+        active_cycles = 0;
+        acquire_cycles = 0;
+        repeat (3 + 16 + 64 + 8) begin
+            cycle();
+            if (act === 1'b1 && acq === 1'b0) active_cycles++;
+            if (acq === 1'b1 && ready === 1'b0) acquire_cycles++;
+        end
+        if (active_cycles != 16 || acquire_cycles != 64 || ready !== 1'b1) begin
+            failures++;
+            $display("%0t ns: restart after %s: ACTIVE %0d cycles, ACQUIRE %0d, ready %b",
+                     $realtime, state, active_cycles, acquire_cycles, ready);
+        end
+    endtask
+
     initial begin
         int length;
         $display("seq_tb: power-up with the clock stopped");
@@ -115,6 +199,27 @@ module seq_tb;
         reset_pulse(2, 1'b0);
         stop_clock(5);
         repeat (5) cycle();
+
+        // Reset from an unknown state
+        $display("seq_tb: reset from an unknown state");
+        reset_from_unknown(1'b0);
+        reset_from_unknown(1'b1);
+
+        // Brown out from every state, with the clock running and stopped
+        $display("seq_tb: brown-out from every state");
+        for (int stopped = 0; stopped < 2; stopped++) begin
+            brown_out_from("PASSIVE, released", 0, 3'b000, !stopped);
+            brown_out_from("PASSIVE, first synchroniser stage set", 1, 3'b000, !stopped);
+            brown_out_from("PASSIVE, both synchroniser stages set", 2, 3'b000, !stopped);
+            brown_out_from("ACTIVE, first cycle", 3, 3'b100, !stopped);
+            brown_out_from("ACTIVE, middle", 10, 3'b100, !stopped);
+            brown_out_from("ACTIVE, last cycle", 18, 3'b100, !stopped);
+            brown_out_from("ACQUIRE, first cycle", 19, 3'b110, !stopped);
+            brown_out_from("ACQUIRE, middle", 50, 3'b110, !stopped);
+            brown_out_from("ACQUIRE, last cycle", 82, 3'b110, !stopped);
+            brown_out_from("READY, first cycle", 83, 3'b111, !stopped);
+            brown_out_from("READY, held", 120, 3'b111, !stopped);
+        end
 
         // Random reset pulses and clock stops
         $display("seq_tb: %0d random episodes", EPISODES);
