@@ -12,7 +12,7 @@ JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 include rtl/seq.mk
 
-.PHONY: all setup doubler plot test check check-channel clean layout layout_picture
+.PHONY: all setup doubler plot test check check-channel clean layout layout_picture flow
 
 all: doubler plot
 
@@ -37,6 +37,10 @@ layout:
 # Draw it and render its picture into doc
 layout_picture:
 	$(LAYOUT_PYTHON) layout/channel_n.py --png
+
+# Run the sequencer through the stock OpenROAD flow into build/flow and time it at slow and fast
+flow:
+	$(PYTHON) flow/flow.py
 
 # Run the project's own tests
 test: setup seq

@@ -173,6 +173,50 @@ the output's pull-down is the first device to conduct.
      - 1
      - vok falls (to PASSIVE at once)
 
+Sequencer flow
+--------------
+
+``make flow`` (``python3 flow/flow.py``) takes ``rtl/seq.sv`` through the kit's stock
+OpenROAD flow for sky130hd, from Yosys synthesis to the final report, with its build in
+``build/flow``. The die is 70 um square, enough for two of the platform's met5 power straps, and
+every other setting is the flow's default. The flow repairs timing at the slow and fast corners
+together. The script then times the routed netlist with OpenSTA, once for each corner in its own
+session, with the SPEF that the flow extracts, and prints the worst setup slack, the worst hold
+slack and the detailed router's violations (routing and antenna). Recovery and removal of the
+asynchronous reset count as setup and hold. A missing report line, a second one, or any
+warning from the timer fails the script, and ``tests/test_flow.py`` checks those readers.
+
+The clock is the link's period of 147.5 ns with 15 ns of setup uncertainty. The clock is the
+masked comparator, whose edge moves by up to the comparator and buffer delay (15 ns at
+ss_cold) when ``acq`` releases the offset sources from their preset. Jitter from noise is far
+smaller. The reset and the outputs have 20 % of the period outside the block. Both corners are
+derated by 5 % (early 0.95, late 1.05).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Liberty
+     - Setup slack
+     - Hold slack
+   * - slow
+     - ss, 100 C, 1.60 V
+     - 100.94 ns
+     - 0.584 ns
+   * - fast
+     - ff, -40 C, 1.95 V
+     - 102.27 ns
+     - 0.109 ns
+
+The routed block has 103 instances, 57 of them logic and buffers (11 flip-flops), and the
+router left no violation. These figures come from the routed layout with the flow's own
+extraction (``signoff sim signoff/cocdoubler.toml flow``, 57 s on two cores). That extraction
+has one RC corner, so both Liberty corners use the same parasitics. The setup slack is large
+because the link's period is long. The fast corner's hold slack is the smaller margin.
+
+The flow's ``make lvs`` fails as installed, so it is left out, and the block has no LVS of its
+own. Only the routing, antenna and timing figures above are judged.
+
 Departures from the plan
 ------------------------
 

@@ -61,6 +61,14 @@ def corner_slacks(log):
     return slacks
 
 
+def worst(per_corner):
+    if not per_corner:
+        raise ValueError("no corner was timed")
+    setup = min(slacks["max"] for slacks in per_corner.values())
+    hold = min(slacks["min"] for slacks in per_corner.values())
+    return setup, hold
+
+
 def main():
     started = time.monotonic()
 
@@ -99,7 +107,7 @@ def main():
         status = fail(f"no routing figure: {error}")
 
     # Time each corner in its own session
-    setup, hold = [], []
+    per_corner = {}
     for corner, liberty in CORNERS.items():
         say(f"timing the routed netlist at the {corner} corner ({liberty})")
         log = BUILD / f"sta_{corner}.log"
@@ -118,12 +126,12 @@ def main():
         except (OSError, ValueError) as error:
             return fail(str(error))
         say(f"{corner}: setup {slacks['max']:.3f} ns, hold {slacks['min']:.3f} ns")
-        setup.append(slacks["max"])
-        hold.append(slacks["min"])
+        per_corner[corner] = slacks
 
     # Print the worst of both corners
-    print(f"setup_slack_ns = {min(setup):.3f}")
-    print(f"hold_slack_ns = {min(hold):.3f}")
+    setup, hold = worst(per_corner)
+    print(f"setup_slack_ns = {setup:.3f}")
+    print(f"hold_slack_ns = {hold:.3f}")
     say(f"finished in {time.monotonic() - started:.0f} s")
     return status
 

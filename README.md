@@ -23,6 +23,7 @@ locked operation and raise `ready`. The design is described in `doc/architecture
 ```
 make          # builds the sequencer and runs the typical whole-circuit bench, then plots it
 make check    # the project's tests, then signoff run on every configuration
+make flow     # the sequencer through the stock OpenROAD flow, timed at slow and fast
 ```
 
 `make check` runs the drawn channel's configuration (`signoff/channel_n.toml`) for its drawn
@@ -35,7 +36,7 @@ cycle of `ac` and both gates) in `build/doubler_tt.png`. `make check` is what CI
 
 The project needs ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
 Verilog, Python 3 with NumPy (and Matplotlib for the plot), Magic, Netgen and KLayout for the
-drawn channel, the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the sign-off command that judges every row of the specification. Only a run
+drawn channel, Yosys, OpenROAD and its stock flow under `$FLOW_HOME` for the sequencer, the SKY130 PDK under `$PDK_ROOT`, and **signoff**, the sign-off command that judges every row of the specification. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that
 failed is listed, with its reason, in `signoff/pending`.
 
@@ -69,6 +70,10 @@ Block benches of the same design (`signoff sim`, schematic):
 | comp_delay_n, comp_delay_p at 20 mV | at most 6 ns | 2.42, 3.21 ns | 2.66, 3.24 ns | 3.68, 3.87 ns |
 | loop_pole (loop_pole_typ at tt) | at most 0.9 (0.8) | 0.823 (open) | not rerun | not rerun |
 
+The sequencer's flow (`signoff sim signoff/cocdoubler.toml flow`, the routed layout with the
+flow's own extraction) left no routing violation, with a worst setup slack of 100.94 ns (slow
+corner) and a worst hold slack of 0.109 ns (fast corner), both with a 5 % derate.
+
 The drawn NMOS channel passes DRC (the kit's KLayout deck and Magic), LVS and extraction, and
 LVS catches its planted fault. On the extracted channel the trim row gave no value in 46 of 90
 samples (`make check-channel`), because the pulse delays carry their drawn wiring; the
@@ -82,6 +87,7 @@ whole-circuit benches therefore still run the channel's schematic.
 | `rtl/` | the sequencer in SystemVerilog and its build rule |
 | `benches/` | ngspice decks, one a bench, and the receive link |
 | `cocdoubler/` | measurement and bench scripts (Python) |
+| `flow/` | the sequencer's flow script, its configuration and constraints, and its timing script |
 | `layout/` | the script that draws the NMOS channel (`make layout`, into `build/layout`) |
 | `signoff/` | the configurations (`cocdoubler.toml` for the whole design, `channel_n.toml` for the drawn channel), the locked limits and the pending list |
 | `tests/` | the project's own tests, with their cases and planted faults |
