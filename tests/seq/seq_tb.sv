@@ -42,7 +42,7 @@ module seq_tb;
         if ({act, acq, ready} !== want) begin
             failures++;
             if (failures <= 10)
-                $display("%0t ns %s: act acq ready = %b, model %b after %0d edges",
+                $display("%t ns %s: act acq ready = %b, model %b after %0d edges",
                          $realtime, where, {act, acq, ready}, want, edges);
         end
     endtask
@@ -87,7 +87,7 @@ module seq_tb;
     always @(act or acq or ready) begin
         if (reset_seen && $realtime != last_edge && $realtime != last_reset) begin
             failures++;
-            $display("%0t ns: output moved between clock edges", $realtime);
+            $display("%t ns: output moved between clock edges", $realtime);
         end
     end
 
@@ -97,7 +97,7 @@ module seq_tb;
     always @(act or acq or ready) begin
         if (reset_seen && ($isunknown(act) || $isunknown(acq) || $isunknown(ready))) begin
             unknown_outputs++;
-            $display("%0t ns: unknown output, act acq ready = %b", $realtime, {act, acq, ready});
+            $display("%t ns: unknown output, act acq ready = %b", $realtime, {act, acq, ready});
         end
     end
 
@@ -119,7 +119,7 @@ module seq_tb;
         repeat (3 + 16 + 64 + 4) cycle();
         if (ready !== 1'b1) begin
             failures++;
-            $display("%0t ns: READY not reached after a reset from X", $realtime);
+            $display("%t ns: READY not reached after a reset from X", $realtime);
         end
     endtask
 
@@ -133,7 +133,7 @@ module seq_tb;
         while (edges < target_edges) cycle();
         if ({act, acq, ready} !== state_outputs) begin
             failures++;
-            $display("%0t ns: %s not reached after %0d edges, act acq ready = %b",
+            $display("%t ns: %s not reached after %0d edges, act acq ready = %b",
                      $realtime, state, edges, {act, acq, ready});
         end
 
@@ -146,7 +146,7 @@ module seq_tb;
         #1;
         if ({act, acq, ready} !== 3'b000) begin
             failures++;
-            $display("%0t ns: brown-out in %s left act acq ready = %b",
+            $display("%t ns: brown-out in %s left act acq ready = %b",
                      $realtime, state, {act, acq, ready});
         end
         if (clock_running) begin
@@ -170,13 +170,14 @@ module seq_tb;
         end
         if (active_cycles != 16 || acquire_cycles != 64 || ready !== 1'b1) begin
             failures++;
-            $display("%0t ns: restart after %s: ACTIVE %0d cycles, ACQUIRE %0d, ready %b",
+            $display("%t ns: restart after %s: ACTIVE %0d cycles, ACQUIRE %0d, ready %b",
                      $realtime, state, active_cycles, acquire_cycles, ready);
         end
     endtask
 
     initial begin
         int length;
+        $timeformat(-9, 1, "", 1);
         $display("seq_tb: power-up with the clock stopped");
 
         // Power up in reset with no clock
