@@ -18,7 +18,10 @@ cocdoubler whole-circuit bench
 * into 200 ohm, 1.2 V everywhere) are 1 us, seven cycles at the level: the turn-off rows count
 * every conducting cycle after lock, in the ramps as in the holds.
 .param f0=6.78e6
-.param settle_us={3/f0*1e6} window_us={24/f0*1e6}
+* Into 2 kohm the spare is 40 cycles. vout's time constant there is about 20 us, and at ss_cold
+* the tank was still creeping when this bench's nine-cycle test settled, so every window that
+* ended inside 24 more cycles failed the post script's 20-cycle energy rule.
+.param settle_us={3/f0*1e6} window_us={(rl > 1000 ? 40 : 24)/f0*1e6}
 .param limit17=20 limit15={rl == 200 ? 1 : 16} limit12=1
 .param window15={rl == 200 ? 0 : 1}
 * ramps: the amplitude falls at 80 % of the rate at which the load, 2 A/rl, can pull Cs and two

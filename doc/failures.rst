@@ -282,6 +282,15 @@ Delay-loop benches
 - **PMOS loops still creeping at the kick.** With the 0.25 uA PMOS turn-off amplifier on 2 pF,
   the PMOS turn-off sample still moved 8 mV in the 8 cycles before the kick at 8.5 us (typical,
   schematic), so the bench refused to fit. The kick now comes at 10 us.
+- **One side's unsettled step voided both.** In the CI run of the restored delay cells, the
+  turn-on sample bench at ss_cold gave no figure for either channel, because MP's held sample
+  still moved 7.9 mV at the end of its 12-cycle step -1, where the settle band allows 7.3 mV.
+  The post script now measures each channel on its own, and each step lasts 16 cycles. At
+  ss_cold, tt and ff_hot both channels then met their rows (turn-on sample bench, signoff sim,
+  schematic).
+- **MP's turn-on loop too quick to fit at ss_cold.** After the kick, MP's turn-on sample came
+  back inside its noise band within 9 cycles, so the loop bench fitted no pole and loop_pole
+  has no figure at ss_cold (loop bench, signoff sim, schematic). Open.
 
 Trim bench
 ----------
