@@ -1,0 +1,4 @@
+* The cells of bench doubler
+* bias
+.subckt bias vdd vss
+.ends bias
