@@ -12,7 +12,7 @@ JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
 
 include rtl/seq.mk
 
-.PHONY: all setup doubler plot test check check-channel clean layout layout_picture
+.PHONY: all announce setup doubler plot sim datasheet test check check-channel clean layout layout_picture
 
 all: doubler plot
 
@@ -20,14 +20,36 @@ all: doubler plot
 setup:
 	$(PYTHON) -c "import numpy, matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy matplotlib
 
+# Say what the default goal costs before it starts
+announce:
+	@echo "The typical whole-circuit run takes about 40 minutes of one core."
+	@echo "Its plot will be in build/doubler_tt.png."
+
 # Run the typical whole-circuit bench into 500 ohm. signoff sim prints every row's figure and
 # exits non-zero when one is missed; the plot follows whenever the run left a record.
-doubler: setup seq
+doubler: announce setup seq
 	-$(SIGNOFF) sim $(CONFIG) doubler --corner tt --at rl=500 --out build/doubler_tt
 
 # Plot vout, ac and both gates of that run
 plot:
 	$(PYTHON) -m cocdoubler.plot build/doubler_tt build/doubler_tt.png
+
+# Run one bench at one corner, for example make sim BENCH=loop CORNER=tt
+CORNER ?= tt
+sim: setup seq
+	@test -n "$(BENCH)" || { echo "make sim needs BENCH=NAME (and CORNER=NAME, tt by default)" >&2; exit 2; }
+	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER) -j 1 --out build/sim_$(BENCH)_$(CORNER)
+
+# Write doc/datasheet.rst, its plots and the README's results from the last sign-off run
+# PCE_PLOT=no leaves out the model's PCE plot, and the datasheet says so; otherwise a PCE plot
+# that can't be made fails the target, as does a missing run or record.
+REPORT ?= build/signoff/cocdoubler
+CHANNEL_REPORT ?= build/signoff/channel_n
+RECORD ?= $(REPORT)/spec/doubler/tt_rl_500
+PCE_PLOT ?= yes
+datasheet: setup
+	$(PYTHON) -m cocdoubler.datasheet --report $(REPORT) --channel-report $(CHANNEL_REPORT) \
+		--record $(RECORD) $(if $(filter no,$(PCE_PLOT)),--without-pce-plot)
 
 # Draw the NMOS channel into build/layout (GDS and .mag) with the kit's Magic
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

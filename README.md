@@ -21,8 +21,10 @@ locked operation and raise `ready`. The design is described in `doc/architecture
 ## Getting started
 
 ```
-make          # builds the sequencer and runs the typical whole-circuit bench, then plots it
-make check    # the project's tests, then signoff run on every configuration
+make                          # builds the sequencer and runs the typical whole-circuit bench, then plots it
+make check                    # the project's tests, then signoff run on every configuration
+make datasheet                # doc/datasheet.rst, its plots and the results below, from make check's run
+make sim BENCH=loop CORNER=tt # one bench at one corner, into build/sim_loop_tt
 ```
 
 `make check` runs the drawn channel's configuration (`signoff/channel_n.toml`) for its drawn
@@ -40,6 +42,16 @@ whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that ev
 failed is listed, with its reason, in `signoff/pending`.
 
 ## Results
+
+The datasheet, `doc/datasheet.rst`, gives every row of the specification at each corner, with
+its limit, margin and source (model, schematic or extracted layout) and the run that made it.
+`make datasheet` writes it, with its plots, from the spec table that `make check` leaves in
+`build/signoff/cocdoubler/`, and writes the table between the marker lines below from the same
+run. `make datasheet PCE_PLOT=no` leaves out the model's PCE plot, and the datasheet says so.
+
+<!-- results: written by make datasheet from the sign-off run; do not edit -->
+No datasheet has been written from a sign-off run of this design yet, so the text up to the end
+marker is the last local run's, written by hand.
 
 The figures below are from the schematic, in a local run of `.ci/run` on a clean clone with an
 empty HOME, on the design as it now stands (2 pF loop integrators with a 0.125 pF hold, the
@@ -73,6 +85,7 @@ The drawn NMOS channel passes DRC (the kit's KLayout deck and Magic), LVS and ex
 LVS catches its planted fault. On the extracted channel the trim row gave no value in 46 of 90
 samples (`make check-channel`), because the pulse delays carry their drawn wiring; the
 whole-circuit benches therefore still run the channel's schematic.
+<!-- end of results -->
 
 ## Layout of the repository
 
