@@ -261,7 +261,11 @@ Benches and measurements
 - **A hold ended before its window.** At ss_cold into 2 kohm the bench's settle detector ended
   the 1.5 V hold after 44 cycles, but no 20-cycle window in it passed the window's rules (11
   starts rejected by drift, 4 by the energy rule), so vcr had no figure there. The detector
-  checks the cycle means only, not the energy rule. Open.
+  checks nine cycles of means, while the post script's energy rule spans 20 cycles, and vout's
+  time constant into 2 kohm is about 20 us, so the tank was still creeping when the detector
+  settled. Holds into 2 kohm now run 40 cycles past the detector's settling, not 24. At ss_cold
+  into 2 kohm both windows then opened (1.7 V at 38.6 us, 1.5 V at 64.0 us) and vcr read 1.965
+  (doubler bench, signoff sim, schematic).
 
 Delay-loop benches
 ------------------
