@@ -6,7 +6,8 @@ cocdoubler model: comparators near turn-off
 * and ramp_p in V/s, gives each delay from the trip. The NMOS comparator's reference select is read at its
 * operating point for its on-resistance. A second pair, on the on reference with the turn-on
 * source at half its control range, takes ac's approach before turn-on, ramp_on_n and ramp_on_p
-* in V/s, for the turn-on delays.
+* in V/s, for the turn-on delays. Each input rests at its ramp's start, away from its trip, while
+* the deck sweeps another: a comparator left at its trip makes every DC point need gmin stepping.
 
 .param vsup=2.7 ramp_n=1e6 ramp_p=1e6 ramp_on_n=50e6 ramp_on_p=50e6
 
@@ -26,13 +27,13 @@ Vonn onn 0 {vsup}
 Vonp onp 0 0
 
 * NMOS comparator, ac rising through the trip as the current in MN falls
-Van acn 0 dc 0 pwl(0 -0.4 5n -0.4 {5n+0.8/ramp_n} 0.4)
+Van acn 0 dc -0.4 pwl(0 -0.4 5n -0.4 {5n+0.8/ramp_n} 0.4)
 Xcn acn 0 vdd 0 ib_cn sel selb rnn rfn cmpn comp_n
 XSNN onn vdd ib_cn rnn isrc_on_n
 XSFN ctl vdd ib_cn rfn isrc_off_n
 
 * PMOS comparator, ac falling towards vout through the trip
-Vap acp vdd dc 0 pwl(0 0.4 5n 0.4 {5n+0.8/ramp_p} -0.4)
+Vap acp vdd dc 0.4 pwl(0 0.4 5n 0.4 {5n+0.8/ramp_p} -0.4)
 Xcp acp vdd vdd 0 nb sel selb rnp rfp cmpp comp_p
 XSNP onp 0 nb rnp isrc_on_p
 XSFP ctl 0 nb rfp isrc_off_p
@@ -41,11 +42,11 @@ XSFP ctl 0 nb rfp isrc_off_p
 Vsl sl 0 0
 Vslb slb 0 {vsup}
 XPBO ib_su ib_su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vaon aon 0 dc 0 pwl(0 0.8 5n 0.8 {5n+1.2/ramp_on_n} -0.4)
+Vaon aon 0 dc 0.8 pwl(0 0.8 5n 0.8 {5n+1.2/ramp_on_n} -0.4)
 Xon aon 0 vdd 0 ib_su sl slb rno rfo cmpon comp_n
 XSNO ctl vdd ib_su rno isrc_on_n
 XSFO onn vdd ib_su rfo isrc_off_n
-Vaop aop vdd dc 0 pwl(0 -0.8 5n -0.8 {5n+1.2/ramp_on_p} 0.4)
+Vaop aop vdd dc -0.8 pwl(0 -0.8 5n -0.8 {5n+1.2/ramp_on_p} 0.4)
 Xop aop vdd vdd 0 nb sl slb rnop rfop cmpop comp_p
 XSNOP ctl 0 nb rnop isrc_on_p
 XSFOP onp 0 nb rfop isrc_off_p

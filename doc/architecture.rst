@@ -201,6 +201,74 @@ Departures from the plan
 - The bias's reference is MOS-only (a PTAT voltage on a VGS), because the specification allows
   no bipolar device.
 
+Model
+-----
+
+``python3 -m cocdoubler.model`` is the command bench ``model``. It simulates the doubler's
+blocks at the corner it is called at, through the sign-off's header and netlist, and takes every
+parameter from those runs. The tank and the doubler are then solved in Python: the receive tank
+(L2 1 uH, Q 30, the link's 500 ohm), Cs 47 nF and Co 10 nF, with each switch an ideal diode in
+series with its on-resistance, stepped exactly between switch states until vout settles, with the
+drive set so that the tank's half peak-to-peak voltage is the received amplitude. That solution
+gives vout, the switch currents and their slopes at each edge. PCE is the output power over the
+output power plus the loss terms, and VCR is vout over the amplitude.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Equation
+     - Parameters from
+   * - conduction
+     - Ron * I_rms^2 for each switch
+     - Ron from the driver run, I_rms from the tank solution
+   * - switching
+     - f * (Qg_n + Qg_p) * vout
+     - gate charge a cycle from the driver run, at 2.1, 2.7 and 3.3 V
+   * - controller
+     - Iq * vout
+     - operating point of bias, start-up detector, logic rail and both channels, enabled
+   * - turn-off lock
+     - e = (Vos - a) / b, where the held sample is a + b * e
+     - turn-off sample run: each switch carries a current ramp through zero at the tank's slope
+       while its driver opens it about 3 ns early, on time and 3 ns late, and the channel's own sensing
+       opens the sample; Vos, the turn-off amplifier's offset, from the mismatch runs
+   * - reverse current
+     - returned charge S * e^2 / 2, lost at vout each cycle (late turn-off)
+     - S from the tank solution, e from the lock
+   * - body diode
+     - f * Vd * S * dt^2 / 2 (early turn-off, late turn-on)
+     - Vd at 10 mA from the driver run; the turn-on residual is the driver's delay to 1 mA of
+       conduction less the channel's delay from its command to the turn-on sample
+   * - lock range
+     - turn-off trip -Ron S (t_d - e) (MN) or +Ron S (t_d - e) (MP); turn-on trip Vos plus or minus
+       dv/dt * t_l
+     - trips at each source's ends from the mismatch runs; t_d and t_l from the comparator ramps,
+       the channel's command timing and the driver delays
+   * - jitter
+     - sqrt(v_n^2 + 2kT/C) / (Ron S)
+     - v_n from ``.noise`` of each comparator at its turn-off trip, C the 0.5 pF sampler
+
+Yield draws 1000 model samples. Each trip at each source's end and each loop amplifier's offset is
+normal about the mean of eight mismatch runs (seeds 1 to 8) with their sigma. A sample counts
+when every loop's needed trip lies between its source's ends and each switch's turn-off error,
+the lock error plus three sigma of jitter, is within 3 ns. The samplers' own charge injection and
+the hold's ripple are not modelled. The controller's current is its operating point, without the
+switching of the pulse logic, the samplers and the level shifters, so it reads low.
+
+Jitter is an estimate from ``.noise``, because ngspice has no periodic noise analysis. Each
+comparator sits at its turn-off trip with the off reference selected. The kit gives a fully-on
+nfet_g5v0d10v5 negative thermal noise, so in the noise run MN and MP are kit poly resistors of
+their on-resistance and the NMOS comparator's reference select is one of its on-resistance, read
+at its operating point. None carries DC current, so the operating point is unchanged. The noise
+copies leave out the inverters after the first, whose output sits at a rail. The run fails on any
+negative or undefined contribution and when the poly resistors make no noise. The samplers'
+kT/C is added in the model as a whole sample on each cycle, which overstates it, since the loop
+averages its held samples.
+
+``pce_curve`` gives model PCE against received amplitude into a load, for the datasheet's
+curves at 200, 500 and 2000 ohm.
+
 Layout
 ------
 
