@@ -570,7 +570,7 @@ def noise_control(supply, comparators, ron_n, ron_p):
              f"alterparam rsw_n={ron_n:.6g}", f"alterparam rsw_p={ron_p:.6g}",
              f"alterparam rsel={comparators['rsel']:.6g}", "reset"]
     for side, source in (("n", "van"), ("p", "vap")):
-        lines += [f"noise v(xq{side}.x) {source} dec 20 1k 10G 1", "let spectra = $curplot",
+        lines += [f"noise v(xq{side}.x) {source} dec 20 1k 10G 1",
                   f"write noise-{side}-total.raw all", "setplot previous",
                   f"write noise-{side}-spectra.raw inoise_spectrum onoise_spectrum"]
     return lines
