@@ -580,8 +580,8 @@ def noise_figures(folder, side):
     """Input-referred noise of one comparator at its trip, refused on any negative or undefined
     contribution, and with the poly resistors' contributions seen."""
     plot = rawfile.read_first(folder / f"noise-{side}-total.raw")
-    contributions = {name: float(np.real(plot.vectors[name][0])) for name in plot.names()
-                     if name.lower().startswith("onoise_total")}
+    contributions = {rawfile.bare_name(name): float(np.real(plot.vectors[name][0])) for name in plot.names()
+                     if rawfile.bare_name(name).startswith("onoise_total")}
     if not contributions:
         raise ModelError(f"noise run {side}: no output noise contributions")
     bad = [name for name, value in contributions.items() if not np.isfinite(value) or value < 0]
