@@ -588,7 +588,7 @@ def noise_figures(folder, side):
     if bad:
         raise ModelError(f"noise run {side}: negative or undefined contributions from {', '.join(bad[:5])}")
     poly = [value for name, value in contributions.items()
-            if re.search(r"_r\.xq.\.xr[fn]\.rbody_thermal$|_r\.xrs.\.", name.lower())]
+            if re.search(r"_r\.xq.\.xr[fn]\.rbody_thermal$|_r\.xrs.\.", name) and "1overf" not in name]
     if len(poly) < 3 or min(poly) <= 0:
         raise ModelError(f"noise run {side}: the poly resistors make no noise ({poly})")
     total = contributions.get("onoise_total")
