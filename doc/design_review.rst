@@ -169,8 +169,11 @@ figure.
        bench prints each window's opening time in its hold (``open17_us``, ``open15_us``).
      - ``doubler`` bench at every corner and load; rows ``doubling_typ``, ``pce15``, ``vcr``.
        In the last local CI run every 1.5 V window read by a row opened (vcr 1.944, 1.950 and
-       1.966 into 2 kohm). Open: the 1.7 V window at ss_cold into 500 ohm, after the slow
-       5 pF loops' load step.
+       1.966 into 2 kohm). With 2 pF integrators, CI's run at ss_cold into 2 kohm again found
+       no 1.5 V window: the tank was still creeping when the bench's nine-cycle test settled.
+       Holds into 2 kohm now run 40 cycles past that point, and both windows opened there (vcr
+       1.965; doubler bench, signoff sim, schematic). Open: the 1.7 V window at ss_cold into
+       200 ohm.
    * - L7
      - Numerical spread of about 1 ns in toff between step caps of 0.5 and 2 ns.
      - The typical run into 500 ohm repeated at a 1 ns cap: every doubler figure within a tenth
