@@ -6,8 +6,10 @@ cocdoubler model: comparators near turn-off
 * and ramp_p in V/s, gives each delay from the trip. The NMOS comparator's reference select is read at its
 * operating point for its on-resistance. A second pair, on the on reference with the turn-on
 * source at half its control range, takes ac's approach before turn-on, ramp_on_n and ramp_on_p
-* in V/s, for the turn-on delays. Each input rests at its ramp's start, away from its trip, while
-* the deck sweeps another: a comparator left at its trip makes every DC point need gmin stepping.
+* in V/s, for the turn-on delays. The PMOS turn-on source at half its control passes most of
+* its 12 uA, so its trip lies near 0.85 V below vout and its sweep reaches 1.4 V below. Each
+* input rests at its ramp's start, away from its trip, while the deck sweeps another: a
+* comparator left at its trip makes every DC point need gmin stepping.
 
 .param vsup=2.7 ramp_n=1e6 ramp_p=1e6 ramp_on_n=50e6 ramp_on_p=50e6
 
@@ -42,11 +44,11 @@ XSFP ctl 0 nb rfp isrc_off_p
 Vsl sl 0 0
 Vslb slb 0 {vsup}
 XPBO ib_su ib_su vdd vdd sky130_fd_pr__pfet_g5v0d10v5 W=4 L=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Vaon aon 0 dc 0.8 pwl(0 0.8 5n 0.8 {5n+1.2/ramp_on_n} -0.4)
+Vaon aon 0 dc 1.0 pwl(0 1.0 5n 1.0 {5n+1.4/ramp_on_n} -0.4)
 Xon aon 0 vdd 0 ib_su sl slb rno rfo cmpon comp_n
 XSNO ctl vdd ib_su rno isrc_on_n
 XSFO onn vdd ib_su rfo isrc_off_n
-Vaop aop vdd dc -0.8 pwl(0 -0.8 5n -0.8 {5n+1.2/ramp_on_p} 0.4)
+Vaop aop vdd dc -1.4 pwl(0 -1.4 5n -1.4 {5n+1.8/ramp_on_p} 0.4)
 Xop aop vdd vdd 0 nb sl slb rnop rfop cmpop comp_p
 XSNOP ctl 0 nb rnop isrc_on_p
 XSFOP onp 0 nb rfop isrc_off_p

@@ -253,13 +253,28 @@ def jitter(noise, ac_slope):
 
 # Block runs
 
+def sample_header(folder, header, seed):
+    """A copy of the corner's model header that draws mismatch with a given seed. The header
+    sets mismatch off and its own seed, and ngspice keeps the first seed that a deck names, so
+    a later line cannot change either: the copy rewrites both lines, each found exactly once."""
+    text = pathlib.Path(header).read_text()
+    for pattern, line in ((r"^\.param MC_MM_SWITCH=\S+[ \t]*$", ".param MC_MM_SWITCH=1"),
+                          (r"^\.option seed=\S+[ \t]*$", f".option seed={seed}")):
+        text, count = re.subn(pattern, line, text, flags=re.MULTILINE)
+        if count != 1:
+            raise ModelError(f"{header}: {count} lines match {pattern!r}, not one")
+    path = folder / f"header-seed{seed}.spice"
+    path.write_text(text)
+    return path
+
+
 def compose(folder, name, deck, header, netlist, control, seed=None, extra=""):
     """Deck of a block bench with the models, the cells and any extra text ahead of it and the
-    control section after it."""
+    control section after it; with a seed, the models draw that mismatch sample."""
     title, _, body = (BENCHES / deck).read_text().partition("\n")
-    lines = [title, f".include {header}"]
     if seed is not None:
-        lines += [".param MC_MM_SWITCH=1", f".option seed={seed}"]
+        header = sample_header(folder, header, seed)
+    lines = [title, f".include {header}"]
     lines += [f".include {netlist}", extra, body.rstrip(), "", ".control", "set num_threads=1",
               "set filetype=binary", *control, "rusage time", ".endc", ".end", ""]
     path = folder / name
@@ -478,12 +493,12 @@ def timing_figures(folder, index, supply):
 
 def comparator_control(supply, ramp_n, ramp_p, ramp_on_n, ramp_on_p):
     end = 10e-9 + 0.8 / min(ramp_n, ramp_p)
-    on_end = 10e-9 + 1.2 / min(ramp_on_n, ramp_on_p)
+    on_end = 10e-9 + 1.8 / min(ramp_on_n, ramp_on_p)
     return ["save v(acn) v(acp) v(cmpn) v(cmpp) v(vdd) v(aon) v(aop) v(cmpon) v(cmpop)", f"alterparam vsup={supply:.4f}",
             f"alterparam ramp_n={ramp_n:.6g}", f"alterparam ramp_p={ramp_p:.6g}",
             f"alterparam ramp_on_n={ramp_on_n:.6g}", f"alterparam ramp_on_p={ramp_on_p:.6g}", "reset",
-            "dc vaon -0.4 0.8 5m", "write comp-on-n.raw v(aon) v(cmpon)",
-            "dc vaop -0.8 0.4 5m", "write comp-on-p.raw v(aop) v(cmpop) v(vdd)",
+            "dc vaon -0.4 1.0 5m", "write comp-on-n.raw v(aon) v(cmpon)",
+            "dc vaop -1.4 0.4 5m", "write comp-on-p.raw v(aop) v(cmpop) v(vdd)",
             f"tran 0.05n {on_end:.6g}", "write comp-on-ramp.raw v(aon) v(aop) v(cmpon) v(cmpop) v(vdd)",
             "dc van -0.4 0.4 5m", "write comp-n.raw v(acn) v(cmpn)",
             "dc vap -0.4 0.4 5m", "write comp-p.raw v(acp) v(cmpp) v(vdd)",
@@ -613,9 +628,9 @@ def trip_control(supply, seed):
     for reference, end, settings in TRIP_SWEEPS:
         for source, value in settings.items():
             lines.append(f"alter {source} = {supply if value == 'vsup' else value}")
-        lines += ["dc vsweep -0.6 1.0 4m", f"write seed{seed}-{reference}-{end}.raw v(sweep) v(xcn.cmp) v(xcp.cmp)"]
+        lines += ["tran 62.5n 100u 0 62.5n", f"write seed{seed}-{reference}-{end}.raw v(sweep) v(xcn.cmp) v(xcp.cmp)"]
     currents = " ".join(f"i({source})" for source in AMPLIFIERS.values())
-    lines += ["dc vdiff -30m 30m 0.2m", f"write seed{seed}-amplifiers.raw v(diff) {currents}"]
+    lines += ["tran 50n 60u 0 50n", f"write seed{seed}-amplifiers.raw v(diff) {currents}"]
     return lines
 
 

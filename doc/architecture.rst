@@ -250,9 +250,11 @@ Model
 
 ``python3 -m cocdoubler.model`` is written as a command bench that signoff calls. It simulates
 the doubler's blocks at the corner it is called at, through the sign-off's header and netlist,
-and takes every parameter from those runs. It is not in the sign-off configuration yet, because
-no whole run of it has finished: its comparator and timing sweeps need gmin stepping at every
-point, and its eight mismatch runs repeat them (listed in the pending list). The tank and the doubler are then solved in Python: the receive tank
+and takes every parameter from those runs, in about 9 minutes of one core a condition. The
+mismatch runs take their trips and offsets from slow transient ramps, not DC sweeps: the
+sign-off runs ngspice in its HSPICE compatibility mode, where every DC point starts from the
+whole operating-point search. Each mismatch run includes a copy of the corner's model header
+with mismatch on and its own seed. The tank and the doubler are then solved in Python: the receive tank
 (L2 1 uH, Q 30, the link's 500 ohm), Cs 47 nF and Co 10 nF, with each switch an ideal diode in
 series with its on-resistance, stepped exactly between switch states until vout settles, with the
 drive set so that the tank's half peak-to-peak voltage is the received amplitude. That solution

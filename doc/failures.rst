@@ -400,6 +400,32 @@ Run time
   reached Ready at 22.8 us (26.1 before) with the amplitude at most 2.4 % over its set point
   before Ready and 3.8 % just after the load step.
 
+Model
+-----
+
+- **Turn-on trip outside its sweep.** The model's comparator deck found no trip for the PMOS
+  turn-on comparator at typical ("the comparator crosses 0 times in its sweep"). With its
+  turn-on source at half its control, the source passes most of its 12 uA and pulls the
+  reference 1.27 V below vout, so the trip lay near 0.85 V below vout, outside the sweep's
+  -0.8 to 0.4 V. Fix: the PMOS sweep and ramp start 1.4 V below vout, the NMOS ones 1.0 V above
+  ground.
+- **DC sweeps that ran the whole operating-point search at every point.** Each mismatch sample's
+  trip deck took about 730 s of CPU at typical, where the same deck run outside the sign-off
+  took 9 s. The sign-off runs ngspice in its HSPICE compatibility mode, in which a DC sweep
+  starts every point from the full operating-point search (gmin stepping each time, 0.4 s a
+  point). Fix: the trips and the loop amplifiers' offsets come from slow transient ramps (ac at
+  16 mV/us, the difference at 5 mV/us). A ramp four times slower, and a falling one, moved the
+  trips by under 0.5 mV at typical; a sample now takes about 25 s.
+- **Every mismatch sample the same.** The first run gave identical trips for seeds 1 and 2:
+  the corner's model header sets mismatch off and its own seed, and ngspice keeps the first
+  seed a deck names, so the deck's later lines changed neither. Fix: each sample's deck
+  includes a copy of the header with both lines rewritten, each found exactly once or the run
+  fails (a test covers both cases).
+- **Amplifier offsets beyond the sweep.** With mismatch off, the turn-on amplifiers' currents
+  crossed zero near -45 mV (NMOS) and +48 mV (PMOS) with their outputs held at half the supply,
+  outside the first sweep's 30 mV each way, so the run found no offset. The ramp now spans
+  150 mV each way.
+
 Build
 -----
 

@@ -131,6 +131,21 @@ class BlockResults(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.read_echo("gsel = fast\n", "gsel")
 
+    def test_mismatch_header_sets_seed_and_switch(self):
+        print("block results: a sample's header draws mismatch with its own seed, once")
+        with tempfile.TemporaryDirectory() as scratch:
+            folder = pathlib.Path(scratch)
+            header = folder / "header.spice"
+            header.write_text("* tt\n.param MC_MM_SWITCH=0\n.include models.spice\n.option seed=1 \n.temp 27\n")
+            text = model.sample_header(folder, header, 5).read_text()
+            self.assertIn(".param MC_MM_SWITCH=1\n", text)
+            self.assertIn(".option seed=5\n", text)
+            self.assertNotIn("seed=1", text)
+            self.assertNotIn("MC_MM_SWITCH=0", text)
+            header.write_text("* tt\n.param MC_MM_SWITCH=0\n.temp 27\n")
+            with self.assertRaisesRegex(MeasureError, "not one"):
+                model.sample_header(folder, header, 5)
+
     def test_nonlinear_sample_line_fails(self):
         print("block results: a held sample that bends over the shifts fails")
         with self.assertRaises(MeasureError):
