@@ -1,5 +1,6 @@
 """Doubler model"""
 
+import json
 import math
 import os
 import pathlib
@@ -782,6 +783,35 @@ def pce_curve(parameters, load, amplitudes):
     return curve
 
 
+
+PARAMETERS = "parameters.json"
+
+
+def save_parameters(folder, parameters):
+    """The parameters that the PCE curves need, written beside the run's records for the
+    datasheet; the bench itself never reads them back."""
+    record = {"drivers": [[supply, figures] for supply, figures in sorted(parameters["drivers"].items())],
+              "timings": parameters["timings"], "slopes": parameters["slopes"], "offsets": parameters["offsets"]}
+    (pathlib.Path(folder) / PARAMETERS).write_text(json.dumps(record, indent=1, default=float))
+
+
+def load_parameters(folder):
+    """The PCE curves' parameters from a model run's folder; a missing or garbled record fails."""
+    path = pathlib.Path(folder) / PARAMETERS
+    try:
+        record = json.loads(path.read_text())
+        parameters = {"drivers": {float(supply): {name: float(value) for name, value in figures.items()}
+                                  for supply, figures in record["drivers"]},
+                      "timings": record["timings"], "offsets": {name: float(value) for name, value
+                                                                 in record["offsets"].items()},
+                      "slopes": {side: [float(value) for value in record["slopes"][side]] for side in "np"}}
+    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
+        raise ModelError(f"{path}: no model parameters ({error})") from error
+    if len(parameters["drivers"]) < 2 or len(parameters["timings"]) != len(parameters["slopes"]["n"]):
+        raise ModelError(f"{path}: the drivers or the timings are incomplete")
+    return parameters
+
+
 # Run
 
 def block_parameters(folder, header, netlist, amplitude, load):
@@ -888,6 +918,7 @@ def main():
         parameters = block_parameters(folder, settings["SIGNOFF_HEADER"], settings["SIGNOFF_NETLIST"], amplitude,
                                       load_ohm)
         result = figures(parameters, amplitude, temperature)
+        save_parameters(folder, parameters)
     except (MeasureError, rawfile.RawError, OSError) as error:
         note(f"failed: {error}")
         return 1

@@ -146,6 +146,34 @@ class BlockResults(unittest.TestCase):
             with self.assertRaisesRegex(MeasureError, "not one"):
                 model.sample_header(folder, header, 5)
 
+    def test_parameters_round_trip(self):
+        print("block results: the datasheet's parameter record gives the same PCE curve, and a garbled one fails")
+        drivers = {}
+        for supply, ron_n, ron_p, qg_n, qg_p, iq in ((2.1, 1.66, 2.17, 9.0e-12, 14.7e-12, 46e-6),
+                                                     (2.7, 1.28, 1.62, 11.8e-12, 20.5e-12, 65e-6),
+                                                     (3.3, 1.10, 1.34, 14.6e-12, 26.7e-12, 69e-6)):
+            drivers[supply] = {"delay_off_n": 1.0e-9, "delay_off_p": 1.3e-9, "conduct_n": 0.8e-9,
+                               "conduct_p": 0.7e-9, "ron_n": ron_n, "ron_p": ron_p, "qg_n": qg_n, "qg_p": qg_p,
+                               "vdiode_n": 0.69, "vdiode_p": 0.68, "iq": iq}
+        timings = [{"line_n": (-0.0075 - 0.001 * k, 4.4e6), "detector_n": 4e-10, "command_to_sample_n": 1e-9,
+                    "compare_to_command_n": 6e-10, "line_p": (0.0144 + 0.002 * k, -5.7e6), "detector_p": 6e-10,
+                    "command_to_sample_p": 8e-10, "compare_to_command_p": 6e-10} for k in range(3)]
+        parameters = {"drivers": drivers, "timings": timings, "slopes": {"n": [1.8e6, 2.2e6, 2.5e6],
+                                                                       "p": [1.7e6, 2.1e6, 2.4e6]},
+                      "offsets": {"offset_on_n": 2e-3, "offset_off_n": -1e-3, "offset_on_p": 5e-3,
+                                  "offset_off_p": -2e-3}}
+        with tempfile.TemporaryDirectory() as scratch:
+            folder = pathlib.Path(scratch)
+            model.save_parameters(folder, parameters)
+            loaded = model.load_parameters(folder)
+            self.assertEqual(model.pce_curve(parameters, 500, [1.2, 1.5]), model.pce_curve(loaded, 500, [1.2, 1.5]))
+            (folder / model.PARAMETERS).write_text('{"drivers": [[2.7, {"ron_n": "low"}]]}')
+            with self.assertRaises(MeasureError):
+                model.load_parameters(folder)
+            (folder / model.PARAMETERS).unlink()
+            with self.assertRaises(MeasureError):
+                model.load_parameters(folder)
+
     def test_nonlinear_sample_line_fails(self):
         print("block results: a held sample that bends over the shifts fails")
         with self.assertRaises(MeasureError):
