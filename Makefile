@@ -43,13 +43,16 @@ sim: setup seq
 # Write doc/datasheet.rst, its plots and the README's results from the last sign-off run
 # PCE_PLOT=no leaves out the model's PCE plot, and the datasheet says so; otherwise a PCE plot
 # that can't be made fails the target, as does a missing run or record.
+# MODEL_RUN=FOLDER takes the model parameters from another model bench run of the same design;
+# RUN_NOTE=TEXT says what the run was.
 REPORT ?= build/signoff/cocdoubler
 CHANNEL_REPORT ?= build/signoff/channel_n
 RECORD ?= $(REPORT)/spec/doubler/tt_rl_500
 PCE_PLOT ?= yes
 datasheet: setup
 	$(PYTHON) -m cocdoubler.datasheet --report $(REPORT) --channel-report $(CHANNEL_REPORT) \
-		--record $(RECORD) $(if $(filter no,$(PCE_PLOT)),--without-pce-plot)
+		--record $(RECORD) $(if $(MODEL_RUN),--model-run $(MODEL_RUN)) $(if $(RUN_NOTE),--run-note "$(RUN_NOTE)") \
+		$(if $(filter no,$(PCE_PLOT)),--without-pce-plot)
 
 # Draw the NMOS channel into build/layout (GDS and .mag) with the kit's Magic
 LAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -86,13 +86,15 @@ def margin(row, value):
 
 # Report
 
-def read_report(folder):
+def read_report(folder, spec_optional=False):
+    """A sign-off run's report and spec table. With spec_optional, a run whose report says that
+    its spec check was not run (signoff run --only) is read without figures; any other missing
+    file fails."""
     folder = pathlib.Path(folder)
     paths = {name: folder / name for name in ("report.json", "spec/values.csv", "spec/table.md")}
-    for name, path in paths.items():
-        if not path.is_file():
-            raise DatasheetError(f"{path} is missing: run make check (signoff run) first, or name "
-                                 f"another run with --report")
+    if not paths["report.json"].is_file():
+        raise DatasheetError(f"{paths['report.json']} is missing: run make check (signoff run) first, "
+                             f"or name another run with --report")
     try:
         report = json.loads(paths["report.json"].read_text())
     except json.JSONDecodeError as error:
@@ -100,11 +102,17 @@ def read_report(folder):
     for key in ("version", "name", "verdict", "checks"):
         if key not in report:
             raise DatasheetError(f"{paths['report.json']} has no {key!r}")
+    spec_run = not (spec_optional and "spec" in report.get("not_run", []) and "spec" not in report["checks"])
+    if spec_run:
+        for name, path in paths.items():
+            if not path.is_file():
+                raise DatasheetError(f"{path} is missing: run make check (signoff run) first, or name "
+                                     f"another run with --report")
     written = datetime.datetime.fromtimestamp(paths["report.json"].stat().st_mtime,
                                               tz=datetime.timezone.utc)
-    return {"folder": folder, "report": report, "written": written,
-            "values": read_values(paths["spec/values.csv"]),
-            "status": read_status(paths["spec/table.md"])}
+    return {"folder": folder, "report": report, "written": written, "spec_run": spec_run,
+            "values": read_values(paths["spec/values.csv"]) if spec_run else {},
+            "status": read_status(paths["spec/table.md"]) if spec_run else {}}
 
 
 def read_values(path):
@@ -239,7 +247,9 @@ def table_rows(run, rows, corners, pending, sources):
     result = []
     for row in rows:
         about = row.get("about") or row["name"]
-        if about not in run["status"]:
+        if not run.get("spec_run", True):
+            run["status"][about] = "not run"
+        elif about not in run["status"]:
             raise DatasheetError(f"row {row['name']} ({about!r}) is not in the run's spec table; "
                                  f"the run and the configuration differ")
         entries = run["values"].get(row["name"], [])
@@ -262,7 +272,7 @@ def table_rows(run, rows, corners, pending, sources):
         bench = row["figure"].rpartition(".")[0]
         source = sources.setdefault(bench, bench_source(run["folder"], bench)) if entries else ""
         item = items.get(row["name"], {})
-        reason = (item.get("pending") or pending_reason(pending, name, "spec", row["name"])
+        reason = (pending_reason(pending, name, "spec", row["name"]) or item.get("pending")
                   or ("" if entries else item.get("text") or notes.get(row["name"], "")))
         status = run["status"][about]
         result.append({"name": row["name"], "about": about, "limit": limit_text(row), "unit": unit,
@@ -580,6 +590,9 @@ def channel_section(channel, corners, output):
         words = words or "; ".join(entry.get("notes", []))
         lines.append([check, entry["status"], escape(shortened(words))])
     text.append(list_table(["Check", "Status", "Result"], lines, [10, 8, 60]))
+    if not run["spec_run"]:
+        text.append(paragraph("That run left out the channel's spec check (``signoff run --only``), "
+                              "so its row has no figure here; ``make check-channel`` runs it whole."))
     text.append(rows_table(channel["rows"], corners))
     text.append(open_rows_table(channel["rows"]))
     return "\n".join(text)
@@ -595,8 +608,9 @@ def plot_text(name, made, reason, caption, directory, output):
 def datasheet_text(main, entries, corners, goals, pending, channel, plots, directory, output):
     text = [".. " + paragraph(GENERATED, "   ").lstrip(), heading("cocdoubler datasheet", "="),
             paragraph(INTRODUCTION)]
+    described = f" ({main['description'].rstrip('.')})" if main.get("description") else ""
     text.append(paragraph(f"Every figure in this datasheet is from {run_sentence(main)}, in "
-                          f"``{main['folder']}``. ``make datasheet`` writes it from that run."))
+                          f"``{main['folder']}``{described}. ``make datasheet`` writes it from that run."))
 
     text.append(heading("Pins"))
     text.append(list_table(["Pin", "Direction", "Function"], PINS, [10, 10, 60]))
@@ -661,8 +675,10 @@ def readme_block(main, entries):
                      f"{entry['worst'] or 'no figure'} | {entry['source']} | {entry['status']} |")
     return "\n".join([
         README_BEGIN,
-        f"Worst figures of the main rows in {run_sentence(main).replace('``', '`')}. The datasheet "
-        "has every row at each corner, with its margin and the reason for each open row.",
+        f"Worst figures of the main rows in {run_sentence(main).replace('``', '`')}"
+        + (f" ({main['description'].rstrip('.')})" if main.get("description") else "") + ". The datasheet "
+        "has every row at each corner, with its margin and the reason for each open row; a row with "
+        "a run that gave no value has no worst figure here, and its best figures are in its reason.",
         "",
         *lines,
         README_END])
@@ -691,6 +707,8 @@ def parse_arguments(argv):
                                          "doubler/ the typical corner into 500 ohm)")
     parser.add_argument("--model-run", help="model bench run whose parameters the PCE plot uses "
                                             "(default: REPORT/spec/model/ the typical corner)")
+    parser.add_argument("--run-note", default="", help="what the run was (for example the commit and the "
+                                                        "command that made it), printed beside its folder")
     parser.add_argument("--config", default="signoff/cocdoubler.toml")
     parser.add_argument("--channel-config", default="signoff/channel_n.toml")
     parser.add_argument("--pending", default="signoff/pending")
@@ -712,6 +730,7 @@ def main(argv=None):
     try:
         note(f"reading {arguments.report}")
         main_run = read_report(arguments.report)
+        main_run["description"] = arguments.run_note
         corners, rows, goals = read_configuration(arguments.config)
         pending = read_pending(arguments.pending)
         sources = {}
@@ -720,7 +739,7 @@ def main(argv=None):
         channel = {"folder": arguments.channel_report, "run": None, "rows": []}
         if (pathlib.Path(arguments.channel_report) / "report.json").is_file():
             note(f"reading {arguments.channel_report}")
-            channel["run"] = read_report(arguments.channel_report)
+            channel["run"] = read_report(arguments.channel_report, spec_optional=True)
             channel_corners, channel_rows, _ = read_configuration(arguments.channel_config)
             channel["rows"] = table_rows(channel["run"], channel_rows, channel_corners, pending, {})
         else:

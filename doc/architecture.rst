@@ -648,6 +648,37 @@ minutes, the last few minutes on fewer cores than eight. That is inside
 CI's 90 minutes by four minutes on this machine on that day; a machine a tenth slower would
 pass them, and the step costs above show how much the speed moves from day to day.
 
+The model bench and the 40 spare cycles into 2 kohm added to that work. In a run of
+``.ci/run`` on a clean clone of a92a73e (empty HOME, started 15:16 on the same 8-core machine,
+with a model bench run under ``nice`` beside it for most of the time and a second one in its last
+ten minutes) the whole took 6,715 s (112 minutes), inside the 7,200 s that CI allows but over the
+specification's 90 minutes, which stays open. The doubler runs took, from start to record:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 200 ohm
+     - 500 ohm
+     - 2 kohm
+   * - tt
+     - 31 min (37.8 us)
+     - 50 min (54.8 us)
+     - 74 min (79.9 us)
+   * - ff_hot
+     - 29 min (33.4 us)
+     - 41 min (46.4 us)
+     - 73 min (76.3 us)
+   * - ss_cold
+     - 46 min (51.7 us)
+     - 54 min (60.5 us)
+     - 87 min (89.4 us)
+
+The same runs took 30 to 40 % longer than in the run above for a few microseconds more of
+simulated time each, so most of the difference is again the machine's speed on the day. The 90
+trim samples, 3 to 10 minutes each, ran from 31 to 96 minutes; the model bench took about 9
+minutes a condition.
+
 Load on the machine changes the time a great deal. One sample of the trim bench (typical, seed
 1) took 138 s alone, 245 to 251 s with eight copies side by side, and 373 to 412 s of CPU in
 the local CI run beside a whole-circuit run; the trim bench runs 90 such samples.

@@ -88,6 +88,25 @@ class Datasheet(unittest.TestCase):
         self.assertIn("report.json is missing", log)
         self.assertFalse((self.folder / "datasheet.rst").exists())
 
+    def test_channel_run_without_spec(self):
+        print("datasheet: a drawn-checks-only channel run reads without figures; a run missing its spec table fails")
+        import json
+        from cocdoubler import datasheet
+        report = self.folder / "channel"
+        report.mkdir()
+        content = {"version": "1", "name": "channel_n", "verdict": "PARTIAL", "not_run": ["spec"],
+                   "checks": {"drc": {"status": "PASS", "items": []}}}
+        (report / "report.json").write_text(json.dumps(content))
+        run = datasheet.read_report(report, spec_optional=True)
+        self.assertFalse(run["spec_run"])
+        self.assertEqual(run["values"], {})
+        with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv is missing"):
+            datasheet.read_report(report)
+        content["not_run"] = []
+        (report / "report.json").write_text(json.dumps(content))
+        with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv is missing"):
+            datasheet.read_report(report, spec_optional=True)
+
     def test_garbled_values(self):
         print("datasheet: a garbled value table fails")
         report = self.folder / "report"
