@@ -208,6 +208,34 @@ def netlist_source(paths):
     return f"extracted {names}" if len(extracted) >= blocks else f"schematic, {names} extracted"
 
 
+RECORD_MARK = "*"
+
+
+def record_entries(run, row, corners):
+    """A row's figures read from its runs' own records, for a row that the run judged with no
+    value (one of its runs printed none): each run folder's post.log or command.log, where the
+    bench printed "name = number". Sample runs are left out, since their statistic needs every
+    sample. Each entry is (value, where, source) as in the spec table."""
+    bench, _, figure = row["figure"].rpartition(".")
+    if not bench:
+        return []
+    names = sorted((corner["name"] for corner in corners), key=len, reverse=True)
+    entries = []
+    for folder in sorted((pathlib.Path(run["folder"]) / "spec" / bench).glob("*")):
+        corner = next((name for name in names if folder.name == name or folder.name.startswith(name + "_")), None)
+        if corner is None or "_sample_" in folder.name or not folder.is_dir():
+            continue
+        figures = {}
+        for log in ("command.log", "post.log"):
+            if (folder / log).is_file():
+                figures.update(read_post_log(folder / log))
+        if figure in figures:
+            words = folder.name[len(corner):].strip("_").split("_")
+            condition = " ".join(f"{key}={value}" for key, value in zip(words[::2], words[1::2]))
+            entries.append((figures[figure], f"{corner} {condition}".strip(), "records"))
+    return entries
+
+
 # Table of rows
 
 def corner_of(where):
@@ -253,12 +281,16 @@ def table_rows(run, rows, corners, pending, sources):
             raise DatasheetError(f"row {row['name']} ({about!r}) is not in the run's spec table; "
                                  f"the run and the configuration differ")
         entries = run["values"].get(row["name"], [])
+        records = [] if entries or not run.get("spec_run", True) else record_entries(run, row, corners)
         allowed = row.get("corners") or [corner["name"] for corner in corners]
         figures = {}
         for corner in corners:
             if corner["name"] in allowed:
                 here = [entry for entry in entries if corner_of(entry[1]) == corner["name"]]
                 figures[corner["name"]] = corner_figure(row, here)
+                found = [entry for entry in records if corner_of(entry[1]) == corner["name"]]
+                if found:
+                    figures[corner["name"]] = corner_figure(row, found) + " " + RECORD_MARK
             else:
                 figures[corner["name"]] = ""
         margins = [margin(row, value) for value, _, _ in entries]
@@ -270,7 +302,7 @@ def table_rows(run, rows, corners, pending, sources):
         else:
             margin_text = f"{number(min(margins))} {unit}".strip()
         bench = row["figure"].rpartition(".")[0]
-        source = sources.setdefault(bench, bench_source(run["folder"], bench)) if entries else ""
+        source = sources.setdefault(bench, bench_source(run["folder"], bench)) if entries or records else ""
         item = items.get(row["name"], {})
         reason = (pending_reason(pending, name, "spec", row["name"]) or item.get("pending")
                   or ("" if entries else item.get("text") or notes.get(row["name"], "")))
@@ -632,7 +664,9 @@ def datasheet_text(main, entries, corners, goals, pending, channel, plots, direc
         "row is missed. An empty cell is a corner where the row does not apply. The source column "
         "says whether the figure comes from the model, the schematic or an extracted layout, as "
         "read from the netlists that the run was given. Rows marked stretch are printed and gate "
-        "nothing."))
+        f"nothing. A figure marked {RECORD_MARK} is read from the run's own records for a row that the "
+        "run judged with no value, because another of its runs printed none: it is the worst of "
+        "the runs at that corner that printed one, and the row stays not measured."))
     specification = [entry for entry in entries if entry["origin"] == "specification"]
     design = [entry for entry in entries if entry["origin"] == "design"]
     text.append(heading("Specification rows", "~"))
@@ -665,20 +699,35 @@ def datasheet_text(main, entries, corners, goals, pending, channel, plots, direc
     return "\n".join(text)
 
 
-def readme_block(main, entries):
+def with_unit(figure, unit):
+    """A corner's figure with its unit after the number or range; n/a where the row does not apply."""
+    if not figure:
+        return "n/a"
+    if not unit or not re.match(r"-?[\d.]", figure):
+        return figure
+    return re.sub(r"^(\S+(?: to \S+)?)", lambda match: f"{match.group(1)} {unit}", figure, count=1)
+
+
+def readme_block(main, entries, corners):
     chosen = [entry for name in README_ROWS for entry in entries if entry["name"] == name]
-    lines = ["| Row | Limit | Worst | Source | Status |", "|---|---|---|---|---|"]
+    names = [corner["name"] for corner in corners]
+    lines = ["| Row | Limit | " + " | ".join(names) + " | Source | Status |",
+             "|---|---|" + "---|" * len(names) + "---|---|"]
     for entry in chosen:
         unit = f" {entry['unit']}" if entry["unit"] and entry["limit"] != "no limit" else ""
         about = entry["about"].replace("|", "\\|")
-        lines.append(f"| {about} | {entry['limit']}{unit} | "
-                     f"{entry['worst'] or 'no figure'} | {entry['source']} | {entry['status']} |")
+        figures = " | ".join(with_unit(entry["figures"][name], entry["unit"]) for name in names)
+        lines.append(f"| {about} | {entry['limit']}{unit} | {figures} | {entry['source']} | "
+                     f"{entry['status']} |")
     return "\n".join([
         README_BEGIN,
-        f"Worst figures of the main rows in {run_sentence(main).replace('``', '`')}"
-        + (f" ({main['description'].rstrip('.')})" if main.get("description") else "") + ". The datasheet "
-        "has every row at each corner, with its margin and the reason for each open row; a row with "
-        "a run that gave no value has no worst figure here, and its best figures are in its reason.",
+        f"The main rows at each corner, worst over their conditions, in "
+        f"{run_sentence(main).replace('``', '`')}"
+        + (f" ({main['description'].rstrip('.')})" if main.get("description") else "") + ". The source "
+        "column says whether a figure comes from the model, the schematic or an extracted layout. A "
+        f"figure marked {RECORD_MARK} is read from the run's own records for a row that the run judged "
+        "with no value, because another of its runs printed none. The datasheet has every row, with "
+        "its margin and the reason for each open row.",
         "",
         *lines,
         README_END])
@@ -781,7 +830,7 @@ def main(argv=None):
     note(f"wrote {output}")
     if not arguments.no_readme:
         try:
-            update_readme(arguments.readme, readme_block(main_run, entries))
+            update_readme(arguments.readme, readme_block(main_run, entries, corners))
         except (OSError, DatasheetError) as error:
             failures.append(str(error))
     for reason in failures:

@@ -76,8 +76,8 @@ class Datasheet(unittest.TestCase):
         # README table between its markers
         readme = (self.folder / "README.md").read_text()
         self.assertNotIn("Figures written by hand", readme)
-        self.assertIn("| 2.8 ns at ss_cold rl=200 | schematic | met on the schematic |", readme)
-        self.assertIn("| samples that lock, model | at least 99 % | no figure |", readme)
+        self.assertIn("| 2.5 ns (rl=500) | 2.8 ns (rl=200) | schematic | met on the schematic |", readme)
+        self.assertIn("| samples that lock, model | at least 99 % | n/a | no figure |", readme)
         self.assertTrue(readme.rstrip().endswith("## After"))
 
     def test_missing_report(self):
@@ -106,6 +106,23 @@ class Datasheet(unittest.TestCase):
         (report / "report.json").write_text(json.dumps(content))
         with self.assertRaisesRegex(datasheet.DatasheetError, "values.csv is missing"):
             datasheet.read_report(report, spec_optional=True)
+
+    def test_figures_from_records(self):
+        print("datasheet: a row judged with no value shows its runs' own figures, marked")
+        report = self.folder / "report"
+        shutil.copytree(CASE / "report", report)
+        values = report / "spec" / "values.csv"
+        values.write_text("".join(line for line in values.read_text().splitlines(True)
+                                  if not line.startswith("toff_n,")))
+        for name, text in (("tt_rl_200", "toff_n_ns = 1.2\n"), ("tt_rl_500", "vcr15 = 1.9\ntoff_n_ns = 2.5\n"),
+                           ("ss_cold_rl_200", "doubler: toff_n_ns not measured\n"),
+                           ("ss_cold_rl_500", "toff_n_ns = 1.1\n")):
+            (report / "spec" / "doubler" / name).mkdir(parents=True, exist_ok=True)
+            (report / "spec" / "doubler" / name / "post.log").write_text(text)
+        code, log = run(self.folder, "--without-record-plots", "--without-pce-plot", report=report)
+        self.assertEqual(code, 0, log)
+        cells = table_row((self.folder / "datasheet.rst").read_text(), "toff_n")
+        self.assertEqual(cells[2:4], ["2.5 (rl=500) *", "1.1 *"])
 
     def test_garbled_values(self):
         print("datasheet: a garbled value table fails")

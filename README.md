@@ -51,19 +51,19 @@ its limit, margin and source (model, schematic or extracted layout) and the run 
 run. `make datasheet PCE_PLOT=no` leaves out the model's PCE plot, and the datasheet says so.
 
 <!-- results: written by make datasheet from the sign-off run; do not edit -->
-Worst figures of the main rows in run `cocdoubler` of signoff 1.6c, verdict FAIL, written 2026-12-24 17:08 UTC (a local run of .ci/run on a clean clone of a92a73e with an empty HOME, 6715 s on 8 cores; its FAIL came only from two pending rows for the model agreement goals, which it met, and those rows are now removed; the PCE plot's model parameters are from signoff sim of the model bench at tt on the same design). The datasheet has every row at each corner, with its margin and the reason for each open row; a row with a run that gave no value has no worst figure here, and its best figures are in its reason.
+The main rows at each corner, worst over their conditions, in run `cocdoubler` of signoff 1.6c, verdict FAIL, written 2026-12-24 17:08 UTC (a local run of .ci/run on a clean clone of a92a73e with an empty HOME, 6715 s on 8 cores; its FAIL came only from two pending rows for the model agreement goals, which it met, and those rows are now removed; the PCE plot's model parameters are from signoff sim of the model bench at tt on the same design). The source column says whether a figure comes from the model, the schematic or an extracted layout. A figure marked * is read from the run's own records for a row that the run judged with no value, because another of its runs printed none. The datasheet has every row, with its margin and the reason for each open row.
 
-| Row | Limit | Worst | Source | Status |
-|---|---|---|---|---|
-| PCE into 500 ohm at 1.5 V, extracted channel in the whole circuit | at least 80 % | 89.06 % at ff_hot rl=500 | schematic | met on the schematic |
-| PCE into 500 ohm at 1.7 V, extracted channel in the whole circuit | at least 80 % | 89.02 % at ff_hot rl=500 | schematic | met on the schematic |
-| VCR into 2 kohm at 1.5 V, extracted channel in the whole circuit | at least 1.75 | 1.95 at ff_hot rl=2000 | schematic | met on the schematic |
-| \|t_off - t_zero-current\| of the NMOS diode after lock, 1.2 to 1.7 V, 200 ohm to 2 kohm, worst cycle | at most 3 ns | no figure |  | not measured |
-| \|t_off - t_zero-current\| of the PMOS diode after lock, 1.2 to 1.7 V, 200 ohm to 2 kohm, worst cycle | at most 3 ns | no figure |  | not measured |
-| Ready after link turn-on with Co empty at 1.7 V, transistors with the logic | at most 30 us | 26.8 us at ss_cold rl=200 | schematic | met on the schematic |
-| VOUT into 500 ohm at 1.5 V, every corner | at least 2.1 V | 2.849 V at ff_hot rl=500 | schematic | met on the schematic |
-| controller current at VOUT 3.3 V while switching, gate drive excluded | at most 300 uA | 85.98 uA at tt vdd=3.3 | schematic | met on the schematic |
-| samples of 1000 that lock with turn-off error within 3 ns, model | at least 99 % | 42.8 % at ss_cold rl=500 vamp=1.2 | model | missed on the schematic |
+| Row | Limit | tt | ss_cold | ff_hot | Source | Status |
+|---|---|---|---|---|---|---|
+| PCE into 500 ohm at 1.5 V, extracted channel in the whole circuit | at least 80 % | 90.45 % | 91.41 % | 89.06 % | schematic | met on the schematic |
+| PCE into 500 ohm at 1.7 V, extracted channel in the whole circuit | at least 80 % | 89.86 % | 90.9 % | 89.02 % | schematic | met on the schematic |
+| VCR into 2 kohm at 1.5 V, extracted channel in the whole circuit | at least 1.75 | 1.959 | 1.965 | 1.95 | schematic | met on the schematic |
+| \|t_off - t_zero-current\| of the NMOS diode after lock, 1.2 to 1.7 V, 200 ohm to 2 kohm, worst cycle | at most 3 ns | 4.023 ns (rl=2000) * | 11.16 ns (rl=2000) * | 1.301 ns (rl=2000) * | schematic | not measured |
+| \|t_off - t_zero-current\| of the PMOS diode after lock, 1.2 to 1.7 V, 200 ohm to 2 kohm, worst cycle | at most 3 ns | 4.152 ns (rl=2000) * | 7.09 ns (rl=2000) * | 4.772 ns (rl=2000) * | schematic | not measured |
+| Ready after link turn-on with Co empty at 1.7 V, transistors with the logic | at most 30 us | 22.82 us | 26.8 us | 20.46 us | schematic | met on the schematic |
+| VOUT into 500 ohm at 1.5 V, every corner | at least 2.1 V | 2.874 V | 2.889 V | 2.849 V | schematic | met on the schematic |
+| controller current at VOUT 3.3 V while switching, gate drive excluded | at most 300 uA | 85.98 uA | n/a | n/a | schematic | met on the schematic |
+| samples of 1000 that lock with turn-off error within 3 ns, model | at least 99 % | n/a | 42.8 % | n/a | model | missed on the schematic |
 <!-- end of results -->
 
 ## Layout of the repository
