@@ -426,6 +426,18 @@ Model
   outside the first sweep's 30 mV each way, so the run found no offset. The ramp now spans
   150 mV each way.
 
+- **Yield far below 99 %.** The first whole model runs gave 42.8 % at ss_cold and 1.2 V (42.4 %
+  at tt and 1.2 V, 5.3 % at tt and 1.5 V; model bench, signoff sim, schematic). Every loop's
+  needed trip lies inside its source's range; the loss is the turn-off lock error, 1.86 ns
+  (NMOS) and 2.51 ns (PMOS) on average at ss_cold with 0.75 and 0.88 ns sigma. Its cause is the
+  intercept of the held-sample line: with the switch opening exactly at zero current, the
+  sample still reads about +0.006 vout (PMOS: 14.4, 17.4 and 19.5 mV at vout 2.29, 2.89 and
+  3.28 V, tt) and -0.003 vout (NMOS: -7.5, -8.7 and -9.5 mV), the gate's edge coupled into ac
+  at the sample instant, and the loop zeroes the sample, not the current. The transistor runs
+  read the same residual (toff_p 3.91 ns at tt into 500 ohm, local CI run of a92a73e). Not
+  mended yet: since the intercept follows vout, a matched coupling from the gate edge into the
+  reference side of the sample would cancel it at every amplitude.
+
 Build
 -----
 
