@@ -435,8 +435,18 @@ Model
   3.28 V, tt) and -0.003 vout (NMOS: -7.5, -8.7 and -9.5 mV), the gate's edge coupled into ac
   at the sample instant, and the loop zeroes the sample, not the current. The transistor runs
   read the same residual (toff_p 3.91 ns at tt into 500 ohm, local CI run of a92a73e). Not
-  mended yet: since the intercept follows vout, a matched coupling from the gate edge into the
-  reference side of the sample would cancel it at every amplitude.
+  mended yet. Since the intercept follows vout, an offset that follows vout cancels it. A
+  capacitor from a sample edge onto the reference sample capacitor's top plate does this: it
+  moves that plate by Cy vout / (0.5 pF + Cy) as the sample opens. It was tried on a copy of the
+  loop bench's typical run (1.5 V into 500 ohm, schematic, with ideal capacitors, errors read
+  with the doubler bench's turn-off measure over 6 to 9.9 us). With 3 fF from soffb in MP's
+  turn-off sampler, MP's error fell from 2.70 ns mean (2.88 ns worst) to 0.35 ns (0.38 ns).
+  With 1.5 fF from soff in MN's, MN's error fell from 1.06 ns to 0.36 ns. With 3.4 fF on MP,
+  the lock came within about 0.1 ns of zero current. Eight of 27 cycles then read 3.6 to 3.8 ns
+  "early": the measure places zero current at the peak of ac after turn-off, and after a turn-off
+  barely early that peak is the gate's feedthrough, not the end of the body diode's conduction.
+  The design change (MIM capacitors of 3 and 1.5 fF, and channel_n's layout with them) and a
+  turn-off measure that handles a small early error are not made yet.
 
 Build
 -----
