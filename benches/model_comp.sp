@@ -8,8 +8,9 @@ cocdoubler model: comparators near turn-off
 * source at half its control range, takes ac's approach before turn-on, ramp_on_n and ramp_on_p
 * in V/s, for the turn-on delays. The PMOS turn-on source at half its control passes most of
 * its 12 uA, so its trip lies near 0.85 V below vout and its sweep reaches 1.4 V below. Each
-* input rests at its ramp's start, away from its trip, while the deck sweeps another: a
-* comparator left at its trip makes every DC point need gmin stepping.
+* input rests at its ramp's start, away from its trip, while the deck sweeps another. In the
+* kit's HSPICE compatibility mode every DC point starts from the whole operating-point search,
+* so these sweeps keep 5 mV steps (about 150 s of CPU for the deck at tt).
 
 .param vsup=2.7 ramp_n=1e6 ramp_p=1e6 ramp_on_n=50e6 ramp_on_p=50e6
 

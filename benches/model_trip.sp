@@ -9,7 +9,8 @@ cocdoubler model: trips, source ranges and loop amplifier offsets
 * point runs the whole operating-point search, about 0.4 s a point here. At 16 mV/us (ac) and
 * 5 mV/us (difference) they lag by under 0.5 mV: a ramp four times slower, and one falling,
 * moved the trips by less than that at tt. The on amplifiers' offsets reach about 45 mV with
-* their outputs at half the supply, so their ramp spans 150 mV each way.
+* their outputs at half the supply, so their ramp spans 150 mV each way. The model sets both
+* ramps' lengths (tsweep, tdiff) and their analyses.
 * python3 -m cocdoubler.model puts the models, the seed and the cells ahead of this text and the
 * analyses after it.
 

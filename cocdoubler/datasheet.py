@@ -209,6 +209,9 @@ def netlist_source(paths):
 
 
 RECORD_MARK = "*"
+RECORD_NOTE = (f"A figure marked {RECORD_MARK} is read from the run's own records for a row that the run "
+               "judged with no value, because another of its runs printed none: it is the worst of the "
+               "runs at that corner that printed one, and the row stays not measured.")
 
 
 def record_entries(run, row, corners):
@@ -275,9 +278,7 @@ def table_rows(run, rows, corners, pending, sources):
     result = []
     for row in rows:
         about = row.get("about") or row["name"]
-        if not run.get("spec_run", True):
-            run["status"][about] = "not run"
-        elif about not in run["status"]:
+        if run.get("spec_run", True) and about not in run["status"]:
             raise DatasheetError(f"row {row['name']} ({about!r}) is not in the run's spec table; "
                                  f"the run and the configuration differ")
         entries = run["values"].get(row["name"], [])
@@ -306,7 +307,7 @@ def table_rows(run, rows, corners, pending, sources):
         item = items.get(row["name"], {})
         reason = (pending_reason(pending, name, "spec", row["name"]) or item.get("pending")
                   or ("" if entries else item.get("text") or notes.get(row["name"], "")))
-        status = run["status"][about]
+        status = run["status"][about] if run.get("spec_run", True) else "not run"
         result.append({"name": row["name"], "about": about, "limit": limit_text(row), "unit": unit,
                         "figures": figures, "margin": margin_text, "source": source,
                         "status": status, "reason": reason, "origin": row["origin"],
@@ -516,8 +517,9 @@ def heading(title, mark="-"):
 def run_sentence(run):
     report = run["report"]
     written = run["written"].strftime("%Y-%m-%d %H:%M UTC")
+    described = f" ({run['description'].rstrip('.')})" if run.get("description") else ""
     return (f"run ``{report['name']}`` of signoff {report['version']}, verdict {report['verdict']}, "
-            f"written {written}")
+            f"written {written}{described}")
 
 
 def rows_table(entries, corners):
@@ -640,9 +642,8 @@ def plot_text(name, made, reason, caption, directory, output):
 def datasheet_text(main, entries, corners, goals, pending, channel, plots, directory, output):
     text = [".. " + paragraph(GENERATED, "   ").lstrip(), heading("cocdoubler datasheet", "="),
             paragraph(INTRODUCTION)]
-    described = f" ({main['description'].rstrip('.')})" if main.get("description") else ""
     text.append(paragraph(f"Every figure in this datasheet is from {run_sentence(main)}, in "
-                          f"``{main['folder']}``{described}. ``make datasheet`` writes it from that run."))
+                          f"``{main['folder']}``. ``make datasheet`` writes it from that run."))
 
     text.append(heading("Pins"))
     text.append(list_table(["Pin", "Direction", "Function"], PINS, [10, 10, 60]))
@@ -664,9 +665,7 @@ def datasheet_text(main, entries, corners, goals, pending, channel, plots, direc
         "row is missed. An empty cell is a corner where the row does not apply. The source column "
         "says whether the figure comes from the model, the schematic or an extracted layout, as "
         "read from the netlists that the run was given. Rows marked stretch are printed and gate "
-        f"nothing. A figure marked {RECORD_MARK} is read from the run's own records for a row that the "
-        "run judged with no value, because another of its runs printed none: it is the worst of "
-        "the runs at that corner that printed one, and the row stays not measured."))
+        f"nothing. {RECORD_NOTE}"))
     specification = [entry for entry in entries if entry["origin"] == "specification"]
     design = [entry for entry in entries if entry["origin"] == "design"]
     text.append(heading("Specification rows", "~"))
@@ -722,12 +721,9 @@ def readme_block(main, entries, corners):
     return "\n".join([
         README_BEGIN,
         f"The main rows at each corner, worst over their conditions, in "
-        f"{run_sentence(main).replace('``', '`')}"
-        + (f" ({main['description'].rstrip('.')})" if main.get("description") else "") + ". The source "
-        "column says whether a figure comes from the model, the schematic or an extracted layout. A "
-        f"figure marked {RECORD_MARK} is read from the run's own records for a row that the run judged "
-        "with no value, because another of its runs printed none. The datasheet has every row, with "
-        "its margin and the reason for each open row.",
+        f"{run_sentence(main).replace('``', '`')}. The source column says whether a figure comes "
+        f"from the model, the schematic or an extracted layout. {RECORD_NOTE} The datasheet has every "
+        "row, with its margin and the reason for each open row.",
         "",
         *lines,
         README_END])

@@ -622,16 +622,22 @@ def noise_figures(folder, side):
 TRIP_SWEEPS = [("on", "empty", {}), ("on", "full", {"vctn": 0, "vctp": "vsup"}),
                ("off", "full", {"vvgn": "vsup", "vvgp": 0}), ("off", "empty", {"vctn": "vsup", "vctp": 0})]
 AMPLIFIERS = {"on_n": "vlonn", "off_n": "vloffn", "on_p": "vlonp", "off_p": "vloffp"}
+# Ramp lengths of the trip deck, set from here: ac over its 1.6 V and the difference over its
+# 300 mV, each in 1600 and 1200 steps (1 mV and 0.25 mV a step)
+TRIP_RAMP = 100e-6
+OFFSET_RAMP = 60e-6
 
 
 def trip_control(supply, seed):
-    lines = ["save v(sweep) v(xcn.cmp) v(xcp.cmp)", f"alterparam vsup={supply:.4f}", "reset"]
+    lines = ["save v(sweep) v(xcn.cmp) v(xcp.cmp)", f"alterparam vsup={supply:.4f}",
+             f"alterparam tsweep={TRIP_RAMP:.6g}", f"alterparam tdiff={OFFSET_RAMP:.6g}", "reset"]
+    trip_step, offset_step = TRIP_RAMP / 1600, OFFSET_RAMP / 1200
     for reference, end, settings in TRIP_SWEEPS:
         for source, value in settings.items():
             lines.append(f"alter {source} = {supply if value == 'vsup' else value}")
-        lines += ["tran 62.5n 100u 0 62.5n", f"write seed{seed}-{reference}-{end}.raw v(sweep) v(xcn.cmp) v(xcp.cmp)"]
+        lines += [f"tran {trip_step:.6g} {TRIP_RAMP:.6g} 0 {trip_step:.6g}", f"write seed{seed}-{reference}-{end}.raw v(sweep) v(xcn.cmp) v(xcp.cmp)"]
     currents = " ".join(f"i({source})" for source in AMPLIFIERS.values())
-    lines += ["tran 50n 60u 0 50n", f"write seed{seed}-amplifiers.raw v(diff) {currents}"]
+    lines += [f"tran {offset_step:.6g} {OFFSET_RAMP:.6g} 0 {offset_step:.6g}", f"write seed{seed}-amplifiers.raw v(diff) {currents}"]
     return lines
 
 
@@ -781,7 +787,6 @@ def pce_curve(parameters, load, amplitudes):
         timing = timing_at(parameters["timings"], parameters["slopes"], point["slope_off_n"], point["slope_off_p"])
         curve.append(100 * efficiency(point, losses(point, timing, parameters["offsets"])))
     return curve
-
 
 
 PARAMETERS = "parameters.json"
