@@ -1,8 +1,14 @@
 cocdoubler controller current bench
 
 * The controller (bias, start-up detector, logic rail, both channels, shifters and the
-* sequencer) runs from Vctl and the drivers from Vdrv, both at {vdd}, while the doubler
-* switches from a 1.7 V tank. The sequencer draws nothing in co-simulation.
+* sequencer) runs from Vctl and the drivers from Vdrv, both at {vdd}, with vout held there
+* and the link's set point ramped to 1.7 V in 10 us. In this deck the sequencer stays in
+* PASSIVE for the whole 20 us: act, acq and ready stay low, neither switch is driven, MN and
+* MP conduct only through their body diodes and the loops sit at their preset, so the figure
+* is the controller's current with its channels idle, not while the doubler switches.
+* channel_p's ref pin (its comparator references and both samplers' reference plates) is on
+* vout, so its current is counted in Vdrv with the gate drive. The sequencer draws nothing
+* in co-simulation.
 * KLU: on the doubler's first 20 us it gave the same sequence times and gate edges as Sparse,
 * in two thirds of the CPU time. (Device bypass, a further fifth, moved held samples.)
 .option klu

@@ -65,8 +65,17 @@ class Datasheet(unittest.TestCase):
         self.assertIn("not measured", cells[-1])
         self.assertIn("the model bench is not built yet", text)
 
-        # Stretch row, goal, run and the plots not asked for
-        self.assertEqual(table_row(text, "iq_hot")[2:5], ["", "82.5", "217.5 uA"])
+        # Stretch row on a bench that does not take its figure in the row's state: the state
+        # beside the figure, its status, and the pending row as its open reason
+        cells = table_row(text, "iq_hot")
+        self.assertEqual(cells[2:], ["", "82.5 (vout held at 3.3 V, sequencer in PASSIVE with the "
+                                     "switches not driven, channel_p's ref pin counted with the "
+                                     "drivers)", "217.5 uA", "",
+                                     "not measured while switching (stretch)"])
+        self.assertEqual(table_row(text.split("Open rows")[1], "iq_hot")[1:],
+                         ["not measured while switching (stretch)", "the iq bench never leaves PASSIVE"])
+
+        # Goal, run and the plots not asked for
         self.assertIn("no model PCE to compare", text)
         self.assertIn("run ``cocdoubler`` of signoff 1.6c, verdict OPEN", text)
         self.assertIn("The PCE plot was not made", text)
@@ -79,6 +88,27 @@ class Datasheet(unittest.TestCase):
         self.assertIn("| 2.5 ns (rl=500) | 2.8 ns (rl=200) | schematic | met on the schematic |", readme)
         self.assertIn("| samples that lock, model | at least 99 % | n/a | no figure |", readme)
         self.assertTrue(readme.rstrip().endswith("## After"))
+
+    def test_state_without_pending_row(self):
+        print("datasheet: a bench's state note whose pending row is gone fails and writes nothing")
+        pending = self.folder / "pending"
+        pending.write_text("".join(line for line in (CASE / "pending").read_text().splitlines(True)
+                                   if not line.startswith("iq_while_switching")))
+        code, log = run(self.folder, "--without-record-plots", "--without-pce-plot",
+                        "--pending", str(pending))
+        self.assertNotEqual(code, 0, log)
+        self.assertIn("names the pending row iq_while_switching", log)
+        self.assertFalse((self.folder / "datasheet.rst").exists())
+
+    def test_state_status(self):
+        print("datasheet: a met row takes the state's status, any other keeps its own")
+        from cocdoubler import datasheet
+        words = "not measured while switching"
+        self.assertEqual(datasheet.state_status("met on the schematic", words), words)
+        self.assertEqual(datasheet.state_status("met on the schematic (stretch)", words),
+                         words + " (stretch)")
+        self.assertEqual(datasheet.state_status("missed on the schematic", words),
+                         "missed on the schematic; " + words)
 
     def test_missing_report(self):
         print("datasheet: a missing report fails and writes nothing")

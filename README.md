@@ -62,7 +62,7 @@ The main rows at each corner, worst over their conditions, in run `cocdoubler` o
 | \|t_off - t_zero-current\| of the PMOS diode after lock, 1.2 to 1.7 V, 200 ohm to 2 kohm, worst cycle | at most 3 ns | 4.152 ns (rl=2000) * | 7.09 ns (rl=2000) * | 4.772 ns (rl=2000) * | schematic | not measured |
 | Ready after link turn-on with Co empty at 1.7 V, transistors with the logic | at most 30 us | 22.82 us | 26.8 us | 20.46 us | schematic | met on the schematic |
 | VOUT into 500 ohm at 1.5 V, every corner | at least 2.1 V | 2.874 V | 2.889 V | 2.849 V | schematic | met on the schematic |
-| controller current at VOUT 3.3 V while switching, gate drive excluded | at most 300 uA | 85.98 uA | n/a | n/a | schematic | met on the schematic |
+| controller current at VOUT 3.3 V while switching, gate drive excluded | at most 300 uA | 85.98 uA (vout held at 3.3 V, sequencer in PASSIVE with the switches not driven, channel_p's ref pin counted with the drivers) | n/a | n/a | schematic | not measured while switching |
 | samples of 1000 that lock with turn-off error within 3 ns, model | at least 99 % | n/a | 42.8 % | n/a | model | missed on the schematic |
 <!-- end of results -->
 
