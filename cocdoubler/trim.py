@@ -36,6 +36,9 @@ FIT_CYCLES = 16
 # A gentle turn-off loop that locks near its source's empty end creeps there over up to four passes
 PASSES = 6
 POLE_LIMIT = 1.0
+# A sustained ringing fits a pole of 1 only to within rounding (0.9999999999999999 with NumPy
+# 2.4.6), so a pole that close below the limit counts as reaching it
+POLE_ROUNDING = 1e-9
 RESIDUAL_LIMIT = 0.02
 MINIMUM_GAIN = 0.02
 REACH = 0.1
@@ -102,7 +105,7 @@ def lock_point(used):
     first, second, constant = fit
     pole = float(np.max(np.abs(np.roots([1.0, -first, -second]))))
     residual = float(np.sqrt(np.mean((used[2:] - regressors @ fit) ** 2)))
-    if not pole < POLE_LIMIT:
+    if not pole < POLE_LIMIT - POLE_ROUNDING:
         raise Unsettled(f"the loop does not settle (pole {pole:.3f} a cycle)")
     if not residual < RESIDUAL_LIMIT:
         raise Unsettled(f"the loop does not settle as a second-order system (residual {residual:.3f})")

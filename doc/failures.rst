@@ -339,6 +339,10 @@ Trim bench
 - **Steep NMOS turn-on range short at ss_cold.** In the same sample the steep NMOS turn-on loop
   locked at +0.99 of a range of 0.115 to 0.881 V, 0.77 V wide (0.95 V with the ideal sink). The
   lock is measured, and fails the row. Open in the design.
+- **Sustained ringing read as settling.** The lock fit refused a loop whose pole was not under
+  1.0, but on a ringing of constant amplitude NumPy 2.4.6 fits a pole of 0.9999999999999999, so
+  the lock rule took it as settled and the project's test of that case failed in a local run of
+  .ci/run. A pole within 1e-9 of the limit now counts as reaching it.
 
 Run time
 --------
