@@ -367,7 +367,10 @@ Run time
   wander by up to 20 mV a cycle, so no window opened. Fixed in the bench, not the tolerances:
   the link's feed-forward and 3 us start (the start-up overshoot below) shortened every run, and
   in the last local CI run all nine finished, the longest (ss_cold into 2 kohm, 80.1 us) in 68
-  minutes, and the whole of CI in 86 minutes.
+  minutes, and the whole of CI in 86 minutes. The 40 spare cycles after settling into 2 kohm
+  brought it back on a slower day: in a local CI run of 651dad1, whose other doubler runs took
+  17 to 30 % longer than in the run of a92a73e, all three runs into 2 kohm reached the 90
+  minutes with no record. Open, listed as ci_time.
 - **Two configurations side by side.** Running the drawn channel's configuration (90 trim
   samples) beside the whole design's on 8 cores gave each whole-circuit run about half a core
   while the trim samples lasted, and five of the nine went past the doubler bench's 90-minute

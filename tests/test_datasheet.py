@@ -13,9 +13,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASE = ROOT / "tests" / "cases" / "datasheet"
 
 
-def run(folder, *options, report=CASE / "report"):
+def run(folder, *options, report=CASE / "report", pending=CASE / "pending"):
     command = [sys.executable, "-m", "cocdoubler.datasheet", "--report", str(report),
-               "--config", str(CASE / "config.toml"), "--pending", str(CASE / "pending"),
+               "--config", str(CASE / "config.toml"), "--pending", str(pending),
                "--channel-report", str(folder / "no_channel_run"),
                "--out", str(folder / "datasheet.rst"), "--readme", str(folder / "README.md"),
                *options]
@@ -95,7 +95,7 @@ class Datasheet(unittest.TestCase):
         pending.write_text("".join(line for line in (CASE / "pending").read_text().splitlines(True)
                                    if not line.startswith("iq_while_switching")))
         code, log = run(self.folder, "--without-record-plots", "--without-pce-plot",
-                        "--pending", str(pending))
+                        pending=pending)
         self.assertNotEqual(code, 0, log)
         self.assertIn("names the pending row iq_while_switching", log)
         self.assertFalse((self.folder / "datasheet.rst").exists())
