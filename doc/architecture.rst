@@ -589,70 +589,16 @@ takes the cycle mean. On the ideal-diode stand-in, 2 ns detector pulses with slo
 with the 1 ns pulses, made the amplitude control oscillate by about 3 % peak to peak with a
 period of about 6 us. The detectors are unchanged.
 
-CPU time recorded, schematic, ``signoff sim`` of the doubler bench at typical on this project's
-8-core machine, with the present link and holds and four other runs side by side: the run into
-200 ohm (41.9 us) took 55 minutes and the run into 500 ohm (59.8 us) 84 minutes; the run into
-2 kohm had not finished when the bench's 90 minutes ran out. With the earlier link and holds of
-30 cycles, the run into 200 ohm (53.2 us) took 74 minutes and the run into 500 ohm (64.9 us) 89.5
-minutes, and the run into 2 kohm did not finish either. By its holds and ramps the run into 2 kohm
-needs about 75 us, 29 us of it in its two ramps. The earlier bench of fixed holds took 40 minutes into 500 ohm
-(66 us) and 50 minutes into 2 kohm (83 us) in its CI run of ``.ci/run`` on a clean clone, whose
-whole took 75 minutes; on the first 25 us that bench takes 0.86 of the adaptive bench's CPU
-time. That CI run took 8 ms of CPU a step (298,215 steps in 40 minutes); the run of 59.8 us
-above took 18 ms a step (283,817 steps in 84 minutes), so most of the difference lies in the
-machine's speed on the day. In a run of ``.ci/run`` on a clean clone of this bench, with an empty HOME
-and eight doubler runs side by side, only the typical run into 200 ohm finished (41.9 us, 72
-minutes); the other seven, the ss_cold runs among them (their sequence runs, and Ready came at
-30.2 us into 500 ohm in a rerun of that deck, so they no longer stop at 31 us), reached the bench's 90 minutes. This stood open in ``signoff/pending``
-until the CI run below. With one job a
-core, CI started eight of the nine doubler runs at once on eight cores and the ninth when one of
-them ended, so its time was the shortest of those runs plus the ninth; a run that never readies
-therefore stops at 31 us. ``make check`` now passes ``-j`` one more than the cores, so that all
-nine start together. In a run of ``.ci/run`` on a clean clone with it (empty HOME, started
-12:43), ff_hot into 200 ohm finished in 65 minutes (39.3 us) and tt into 200 ohm in 69 minutes
-(41.9 us, the same figures as before); the seven runs into 500 ohm and 2 kohm reached the
-bench's 90 minutes. The trim bench's samples began as cores came free and then ran about eight
-at a time; 56 of 90 had begun after 124 minutes, so that run passed CI's 7200 s (its verdict
-was not read): on this machine, on that day, neither the whole-circuit runs nor the whole of CI
-fit.
+Run time of CI
+--------------
 
-With the link's feed-forward and its 3 us start the runs are shorter (typical, into 500 ohm:
-50.2 us in place of 59.8 us, 26.6 minutes of CPU under ``signoff sim`` with one other run beside
-it). In a run of ``.ci/run`` on a clean clone of this bench (empty HOME, nine doubler runs started
-together on the 8 cores, the trim samples as cores came free), the whole took 5,143 s (86
-minutes) and ended SIGNOFF OPEN. The doubler runs took, from start to record:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - 200 ohm
-     - 500 ohm
-     - 2 kohm
-   * - tt
-     - 22 min (36.2 us)
-     - 35 min (50.2 us)
-     - 60 min (73.9 us)
-   * - ff_hot
-     - 21 min (33.7 us)
-     - 33 min (46.2 us)
-     - 61 min (71.8 us)
-   * - ss_cold
-     - 36 min (51.7 us)
-     - 45 min (59.2 us)
-     - 68 min (80.1 us)
-
-The trim samples ran from 23 to 71 minutes, and the block benches that signoff took up after
-them (loop, bias, passive, logic rail, turn-on sample, shifters, start-up, drivers) from 69 to 86
-minutes, the last few minutes on fewer cores than eight. That is inside
-CI's 90 minutes by four minutes on this machine on that day; a machine a tenth slower would
-pass them, and the step costs above show how much the speed moves from day to day.
-
-The model bench and the 40 spare cycles into 2 kohm added to that work. In a run of
-``.ci/run`` on a clean clone of a92a73e (empty HOME, started 15:16 on the same 8-core machine,
-with a model bench run under ``nice`` beside it for most of the time and a second one in its last
-ten minutes) the whole took 6,715 s (112 minutes), inside the 7,200 s that CI allows but over the
-specification's 90 minutes, which stays open. The doubler runs took, from start to record:
+``make check`` is what CI runs. After the project's tests and the drawn channel's checks (under
+a minute together) it runs the whole design's configuration with ``-j`` one more than the
+cores, so that the nine whole-circuit runs start together; the trim samples, the model bench
+and the block benches take cores as the whole-circuit runs end. On the project's 8-core
+machine CI of 2761ef9 took 6,616 s (110 minutes), over the specification's aim of 30 minutes;
+this stands open in ``signoff/pending`` (``ci_time``). In the local CI run of a92a73e (clean
+clone, empty HOME, schematic) the whole-circuit runs took, from start to record:
 
 .. list-table::
    :header-rows: 1
@@ -674,11 +620,18 @@ specification's 90 minutes, which stays open. The doubler runs took, from start 
      - 54 min (60.5 us)
      - 87 min (89.4 us)
 
-The same runs took 30 to 40 % longer than in the run above for a few microseconds more of
-simulated time each, so most of the difference is again the machine's speed on the day. The 90
-trim samples, 3 to 10 minutes each, ran from 31 to 96 minutes; the model bench took about 9
-minutes a condition.
+The 90 trim samples took 3 to 10 minutes each and the model bench about 9 minutes a corner.
 
-Load on the machine changes the time a great deal. One sample of the trim bench (typical, seed
-1) took 138 s alone, 245 to 251 s with eight copies side by side, and 373 to 412 s of CPU in
-the local CI run beside a whole-circuit run; the trim bench runs 90 such samples.
+The time of a run follows the machine's speed more than anything in the bench. A whole-circuit
+step (567 BSIM4 transistors, about 3.7 Newton iterations) has taken from 8 to 18 ms of wall
+time on the machines that ran this bench. The typical run into 500 ohm took 48 minutes for its
+283,733 steps (54.8 us, 10.2 ms a step) in a ``signoff sim`` run of 2761ef9 on 8 cores, with up
+to seven other runs on the machine at times. Other runs on the machine slow a run by up to
+about a third: one trim sample (typical, seed 1) took 134 s with one other run on the machine
+and 160 to 181 s with seven copies beside it.
+
+The whole-circuit bench ends each run by its own rule (after its last hold, or at 31 us when
+Ready has not come; 200 us at most), so its time allowance in the configuration only stops a
+run that has hung. It is 180 minutes: at 18 ms a step the run at ss_cold into 2 kohm would take
+about 150 minutes. The trim samples and the model bench stay within signoff's default 30
+minutes at that speed.

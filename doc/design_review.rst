@@ -70,7 +70,8 @@ column names the test or run that covers it; where that test is not built yet, i
    * - 8
      - A whole-circuit run of about 475 cycles takes about 27 minutes.
      - risks time-outs
-     - ``minutes = 90`` on the doubler bench; planted circuit faults aim at short benches.
+     - A time allowance on the doubler bench, now 180 minutes for the slowest machine that
+       has run it; planted circuit faults aim at short benches.
      - CPU time of the typical run in ``doc/architecture.rst``.
    * - 9
      - A beta multiplier moves 0.4 to 3 times over the corners, which breaks the current and
@@ -205,10 +206,11 @@ figure.
        ``set xtrtol=7`` was tried once more and refused (see the failures document). The drawn
        channel's configuration took 27 minutes of 8 cores whole (90 trim samples, 172 minutes
        of CPU) in a local CI run, and side by side with the whole design's run it left five
-       whole-circuit runs past their 90-minute limit.
+       whole-circuit runs past the doubler bench's time allowance, then 90 minutes.
        CI therefore runs that configuration's drawn checks, lock and fault only, and
        ``make check-channel`` runs it whole.
-     - CI wall time, measured once at the end of each change. Open.
+     - CI wall time, measured once at the end of each change: 6,616 s for 2761ef9. Open, as
+       ``ci_time`` in ``signoff/pending``.
    * - L11
      - Rows whose decks make their own supply had no reason, and loop_pole had a 'tool:' row.
      - Each such row (active_length, acquire_length, passive_vout, on_sample_n, on_sample_p and

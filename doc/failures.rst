@@ -357,20 +357,16 @@ Run time
 - **Windows lost to a coarse tolerance.** With ``set xtrtol=7`` vout wandered by about 10 mV
   every 2 us once loaded, and no window opened at typical into 500 ohm, so doubling_typ had no
   figure. The truncation tolerance stays at ngspice's 1 for this circuit.
-- **Whole-circuit runs over the bench's 90 minutes.** With holds that wait for vout to settle,
-  the typical run into 500 ohm needs 65 us and the run into 2 kohm about 90 us, 29 us of it in
-  the two ramps that the load's own rate sets. On this machine the run into 500 ohm took 89.5
-  minutes of CPU once and did not finish within 90 minutes a second time; the run into 2 kohm
-  finished in neither. Looser tolerances were tried again with the corrected link
-  (``xtrtol`` 2, 3 and 7, ``reltol`` 2e-3, ``abstol`` with ``vntol``, Gear): each that saved
-  time moved the gate edges by 1.6 to 3.3 ns, and over whole runs ``xtrtol`` 3 and 7 let vout
-  wander by up to 20 mV a cycle, so no window opened. Fixed in the bench, not the tolerances:
-  the link's feed-forward and 3 us start (the start-up overshoot below) shortened every run, and
-  in the last local CI run all nine finished, the longest (ss_cold into 2 kohm, 80.1 us) in 68
-  minutes, and the whole of CI in 86 minutes. The 40 spare cycles after settling into 2 kohm
-  brought it back on a slower day: in a local CI run of 651dad1, whose other doubler runs took
-  17 to 30 % longer than in the run of a92a73e, all three runs into 2 kohm reached the 90
-  minutes with no record. Open, listed as ci_time.
+- **Whole-circuit runs over the bench's time allowance.** A whole-circuit run is 33 to 89 us
+  of simulated time, about 6,000 steps a microsecond once the doubler switches, and the wall
+  time of a step has ranged from 8 to 18 ms on the machines that ran the bench. The runs into
+  2 kohm took up to 87 minutes on a fast machine; on slower ones they reached the 90 minutes
+  that the bench allowed and left their rows with no figure (SIGNOFF FAIL), and on one the
+  typical run into 500 ohm gave no figure either. Looser tolerances (``xtrtol`` 2, 3 and 7,
+  ``reltol`` 2e-3, Gear) each moved the gate edges by 1.6 to 3.3 ns, and ``xtrtol`` 3 and 7 let
+  vout wander so far that no window opened, so the run time is not bought with accuracy. The
+  bench ends each run by its own rule, and its allowance is now 180 minutes, set for the
+  slowest machine seen. CI's whole time stays over the specification's aim, listed as ci_time.
 - **Two configurations side by side.** Running the drawn channel's configuration (90 trim
   samples) beside the whole design's on 8 cores gave each whole-circuit run about half a core
   while the trim samples lasted, and five of the nine went past the doubler bench's 90-minute
