@@ -3,10 +3,10 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cocdoubler.toml
-# With one job a core on 8 cores, the ninth whole-circuit run waited in the local CI run for the
-# first to end, and then ran a whole run's length on its own. One job more than the cores starts
-# all nine together.
-JOBS ?= $(shell echo $$(( $$(nproc) + 1 )))
+# One job a core, so that no run shares its core. signoff queues the whole-circuit runs first,
+# the three into 200 ohm last; on 8 cores the ninth, ff_hot into 200 ohm (about 30 minutes),
+# starts when the first ends (about 30 minutes), well before the runs into 2 kohm (up to 87).
+JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all
 

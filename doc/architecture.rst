@@ -593,9 +593,11 @@ Run time of CI
 --------------
 
 ``make check`` is what CI runs. After the project's tests and the drawn channel's checks (under
-a minute together) it runs the whole design's configuration with ``-j`` one more than the
-cores, so that the nine whole-circuit runs start together; the trim samples, the model bench
-and the block benches take cores as the whole-circuit runs end. On the project's 8-core
+a minute together) it runs the whole design's configuration with one job a core. signoff
+queues the nine whole-circuit runs first, the three into 200 ohm last, so on 8 cores the ninth
+(ff_hot into 200 ohm, about 30 minutes) starts when the first ends and still ends long before
+the runs into 2 kohm; the trim samples, the model bench and the block benches take cores as the
+whole-circuit runs end. On the project's 8-core
 machine CI of 2761ef9 took 6,616 s (110 minutes), over the specification's aim of 30 minutes;
 this stands open in ``signoff/pending`` (``ci_time``). In the local CI run of a92a73e (clean
 clone, empty HOME, schematic) the whole-circuit runs took, from start to record:
