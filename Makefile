@@ -22,7 +22,7 @@ setup:
 
 # Say what the default goal costs before it starts
 announce:
-	@echo "The typical whole-circuit run takes about 40 minutes of one core."
+	@echo "The typical whole-circuit run takes about 50 minutes of one core."
 	@echo "Its plot will be in build/doubler_tt.png."
 
 # Run the typical whole-circuit bench into 500 ohm. signoff sim prints every row's figure and

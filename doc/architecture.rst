@@ -595,12 +595,14 @@ Run time of CI
 ``make check`` is what CI runs. After the project's tests and the drawn channel's checks (under
 a minute together) it runs the whole design's configuration with one job a core. signoff
 queues the nine whole-circuit runs first, the three into 200 ohm last, so on 8 cores the ninth
-(ff_hot into 200 ohm, about 30 minutes) starts when the first ends and still ends long before
-the runs into 2 kohm; the trim samples, the model bench and the block benches take cores as the
-whole-circuit runs end. On the project's 8-core
-machine CI of 2761ef9 took 6,616 s (110 minutes), over the specification's aim of 30 minutes;
-this stands open in ``signoff/pending`` (``ci_time``). In the local CI run of a92a73e (clean
-clone, empty HOME, schematic) the whole-circuit runs took, from start to record:
+(ff_hot into 200 ohm, about 30 to 45 minutes) starts when the first ends and still ends long
+before the runs into 2 kohm; the trim samples, the model bench and the block benches take cores
+as the whole-circuit runs end. On the project's 8-core machine CI of 2761ef9 took 6,616 s (110
+minutes), and a local run of ``.ci/run`` on a clean clone of 785c9f1 (empty HOME, schematic)
+took 9,970 s (166 minutes) and ended SIGNOFF OPEN: both are over the specification's aim of 30
+minutes, and the second over the 7,200 s that CI allows. This stands open in
+``signoff/pending`` (``ci_time``). In that run the whole-circuit runs took, from start to
+record:
 
 .. list-table::
    :header-rows: 1
@@ -610,19 +612,23 @@ clone, empty HOME, schematic) the whole-circuit runs took, from start to record:
      - 500 ohm
      - 2 kohm
    * - tt
-     - 31 min (37.8 us)
-     - 50 min (54.8 us)
-     - 74 min (79.9 us)
+     - 39 min (37.8 us)
+     - 69 min (54.8 us)
+     - 104 min (79.9 us)
    * - ff_hot
-     - 29 min (33.4 us)
-     - 41 min (46.4 us)
-     - 73 min (76.3 us)
+     - 46 min (33.4 us)
+     - 54 min (46.4 us)
+     - 102 min (76.3 us)
    * - ss_cold
-     - 46 min (51.7 us)
-     - 54 min (60.5 us)
-     - 87 min (89.4 us)
+     - 63 min (51.7 us)
+     - 75 min (60.5 us)
+     - 106 min (89.4 us)
 
-The 90 trim samples took 3 to 10 minutes each and the model bench about 9 minutes a corner.
+Each ran the same simulated time as in the local CI run of a92a73e, where they took 29 to 87
+minutes; the runs into 2 kohm would have been stopped at the 90 minutes then allowed. ff_hot
+into 200 ohm waited 39 minutes for a core. The 90 trim samples took 2 to 11 minutes each, the
+model bench 11 to 12 minutes a condition, and the block benches up to 16 minutes a corner (the
+turn-on sample bench; the loop, passive and shifter benches 9 to 11).
 
 The time of a run follows the machine's speed more than anything in the bench. A whole-circuit
 step (567 BSIM4 transistors, about 3.7 Newton iterations) has taken from 8 to 18 ms of wall
@@ -635,5 +641,5 @@ and 160 to 181 s with seven copies beside it.
 The whole-circuit bench ends each run by its own rule (after its last hold, or at 31 us when
 Ready has not come; 200 us at most), so its time allowance in the configuration only stops a
 run that has hung. It is 180 minutes: at 18 ms a step the run at ss_cold into 2 kohm would take
-about 150 minutes. The trim samples and the model bench stay within signoff's default 30
-minutes at that speed.
+about 150 minutes. The trim samples, the model bench and the block benches stay within
+signoff's default 30 minutes at that speed.

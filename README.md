@@ -51,7 +51,7 @@ its limit, margin and source (model, schematic or extracted layout) and the run 
 run. `make datasheet PCE_PLOT=no` leaves out the model's PCE plot, and the datasheet says so.
 
 <!-- results: written by make datasheet from the sign-off run; do not edit -->
-The main rows at each corner, worst over their conditions, in run `cocdoubler` of signoff 1.6c, verdict FAIL, written 2026-12-24 17:08 UTC (a local run of .ci/run on a clean clone of a92a73e with an empty HOME, 6715 s on 8 cores; its FAIL came only from two pending rows for the model agreement goals, which it met, and those rows are now removed; the PCE plot's model parameters are from signoff sim of the model bench at tt on the same design). The source column says whether a figure comes from the model, the schematic or an extracted layout. A figure marked * is read from the run's own records for a row that the run judged with no value, because another of its runs printed none: it is the worst of the runs at that corner that printed one, and the row stays not measured. The datasheet has every row, with its margin and the reason for each open row.
+The main rows at each corner, worst over their conditions, in run `cocdoubler` of signoff 1.6c, verdict OPEN, written 2026-12-26 22:52 UTC (a local run of .ci/run on a clean clone of 785c9f1 with an empty HOME, 9970 s on 8 cores; the PCE plot's model parameters are from the same run's model bench at tt). The source column says whether a figure comes from the model, the schematic or an extracted layout. A figure marked * is read from the run's own records for a row that the run judged with no value, because another of its runs printed none: it is the worst of the runs at that corner that printed one, and the row stays not measured. The datasheet has every row, with its margin and the reason for each open row.
 
 | Row | Limit | tt | ss_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|
