@@ -366,7 +366,8 @@ Run time
   ``reltol`` 2e-3, Gear) each moved the gate edges by 1.6 to 3.3 ns, and ``xtrtol`` 3 and 7 let
   vout wander so far that no window opened, so the run time is not bought with accuracy. The
   bench ends each run by its own rule, and its allowance is now 180 minutes, set for the
-  slowest machine seen. CI's whole time stays over the specification's aim, listed as ci_time.
+  slowest machine seen; in a local CI run of 785c9f1 the runs into 2 kohm took 102 to 106
+  minutes and finished. CI's whole time stays over the specification's aim, listed as ci_time.
 - **Two configurations side by side.** Running the drawn channel's configuration (90 trim
   samples) beside the whole design's on 8 cores gave each whole-circuit run about half a core
   while the trim samples lasted, and five of the nine went past the doubler bench's 90-minute
