@@ -3,10 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/cocdoubler.toml
-# One job a core, so that no run shares its core. signoff queues the whole-circuit runs first,
-# the three into 200 ohm last; on 8 cores the ninth, ff_hot into 200 ohm (30 to 46 minutes),
-# starts when the first ends (30 to 39 minutes), well before the runs into 2 kohm end (87 to
-# 106 minutes in local CI runs).
+# One job a core, so that no run shares its core. signoff queues the three whole-circuit runs
+# into 200 ohm last, so the ninth starts when the first ends and still ends before the runs into
+# 2 kohm (run times in the architecture document).
 JOBS ?= $(shell nproc)
 
 .DEFAULT_GOAL := all

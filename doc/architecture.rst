@@ -595,7 +595,7 @@ Run time of CI
 ``make check`` is what CI runs. After the project's tests and the drawn channel's checks (under
 a minute together) it runs the whole design's configuration with one job a core. signoff
 queues the nine whole-circuit runs first, the three into 200 ohm last, so on 8 cores the ninth
-(ff_hot into 200 ohm, about 30 to 45 minutes) starts when the first ends and still ends long
+(ff_hot into 200 ohm, 29 to 46 minutes) starts when the first ends and still ends long
 before the runs into 2 kohm; the trim samples, the model bench and the block benches take cores
 as the whole-circuit runs end. On the project's 8-core machine CI of 2761ef9 took 6,616 s (110
 minutes), and a local run of ``.ci/run`` on a clean clone of 785c9f1 (empty HOME, schematic)

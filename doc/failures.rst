@@ -362,12 +362,11 @@ Run time
   time of a step has ranged from 8 to 18 ms on the machines that ran the bench. The runs into
   2 kohm took up to 87 minutes on a fast machine; on slower ones they reached the 90 minutes
   that the bench allowed and left their rows with no figure (SIGNOFF FAIL), and on one the
-  typical run into 500 ohm gave no figure either. Looser tolerances (``xtrtol`` 2, 3 and 7,
-  ``reltol`` 2e-3, Gear) each moved the gate edges by 1.6 to 3.3 ns, and ``xtrtol`` 3 and 7 let
-  vout wander so far that no window opened, so the run time is not bought with accuracy. The
-  bench ends each run by its own rule, and its allowance is now 180 minutes, set for the
-  slowest machine seen; in a local CI run of 785c9f1 the runs into 2 kohm took 102 to 106
-  minutes and finished. CI's whole time stays over the specification's aim, listed as ci_time.
+  typical run into 500 ohm gave no figure either. Looser tolerances cost accuracy (the entries
+  on tolerances here, and the architecture document's table), so the steps stay. The bench
+  ends each run by its own rule, and its allowance is now 180 minutes, set for the slowest
+  machine seen; in a local CI run of 785c9f1 the runs into 2 kohm took 102 to 106 minutes and
+  finished. CI's whole time stays over the specification's aim, listed as ci_time.
 - **Two configurations side by side.** Running the drawn channel's configuration (90 trim
   samples) beside the whole design's on 8 cores gave each whole-circuit run about half a core
   while the trim samples lasted, and five of the nine went past the doubler bench's 90-minute
